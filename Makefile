@@ -1,0 +1,54 @@
+# ============================================================================
+# Makefile : build, march at typical, and the whole sign-off
+# ============================================================================
+
+PYTHON   ?= python3
+CORNER   ?= tt
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+GENERATED := spice/levels/sram_core.spice spice/levels/array.spice \
+             benches/march_stimulus.spice benches/fixed_stimulus.spice
+
+.PHONY: all build rtl netlists unit test clean
+
+all: build
+	signoff sim signoff/sram32x8.toml march --corner $(CORNER)
+
+build: rtl netlists
+
+# ----------------------------------------------------------------------------
+# Controller, compiled for d_cosim
+# ----------------------------------------------------------------------------
+
+rtl: build/rtl/sram_cal.vvp
+
+build/rtl/sram_cal.vvp: rtl/sram_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Generated netlists and stimulus
+# ----------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) spice/levels/gen_array.py
+	$(PYTHON) spice/levels/gen_core.py
+	$(PYTHON) benches/plan.py
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: build unit
+	@for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config; status=$$?; \
+	    echo "wall time $$config: $$(( $$(date +%s) - start )) s"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+clean:
+	rm -rf build

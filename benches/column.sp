@@ -1,0 +1,68 @@
+* column bench: split at sense enable after calibration
+
+* ============================================================================
+* column.sp : calibration and one read of a data column
+* ============================================================================
+
+.include $ROOT/spice/levels/bit_slice.spice
+.include $ROOT/spice/levels/ref_slice.spice
+.include $ROOT/spice/levels/column.spice
+
+.model sram_cal_logic d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/sram_cal.vvp"]
+.model pin_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model pin_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+* supplies
+vcol   vdd  0 {vdd}
+vbench vddb 0 {vdd}
+
+* clock through a kit buffer, reset, and a user who only reads word 0
+vclk   clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+xclk   clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
+vreset reset 0 pwl(0 0 0.5n 0 0.6n {vdd} 22.5n {vdd} 22.6n 0)
+
+* controller and its output stage
+ain   [clk reset margin_ok] [lclk lreset lmargin] pin_in
+acal  [lclk lreset zero zero zero zero zero zero zero zero zero zero zero zero zero zero lmargin]
++     [ka4 ka3 ka2 ka1 ka0 kd7 kd6 kd5 kd4 kd3 kd2 kd1 kd0 kwe kc2 kc1 kc0 kref_we kcal kdone]
++     sram_cal_logic
+azero [vss_logic] [zero] pin_in
+vzero vss_logic 0 0
+aout  [ka4 ka3 ka2 ka1 ka0 kwe kc2 kc1 kc0 kref_we kcal kdone]
++     [ba4 ba3 ba2 ba1 ba0 bwe bc2 bc1 bc0 bref_we bcal bdone] pin_out
+xo_a4     ba4     0 0 vdd vdd ia4     sky130_fd_sc_hd__buf_2
+xo_a3     ba3     0 0 vdd vdd ia3     sky130_fd_sc_hd__buf_2
+xo_a2     ba2     0 0 vdd vdd ia2     sky130_fd_sc_hd__buf_2
+xo_a1     ba1     0 0 vdd vdd ia1     sky130_fd_sc_hd__buf_2
+xo_a0     ba0     0 0 vdd vdd ia0     sky130_fd_sc_hd__buf_2
+xo_we     bwe     0 0 vdd vdd iwe     sky130_fd_sc_hd__buf_2
+xo_c2     bc2     0 0 vdd vdd ic2     sky130_fd_sc_hd__buf_2
+xo_c1     bc1     0 0 vdd vdd ic1     sky130_fd_sc_hd__buf_2
+xo_c0     bc0     0 0 vdd vdd ic0     sky130_fd_sc_hd__buf_2
+xo_ref_we bref_we 0 0 vdd vdd iref_we sky130_fd_sc_hd__buf_2
+xo_cal    bcal    0 0 vdd vdd ical    sky130_fd_sc_hd__buf_2
+xo_done   bdone   0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_2
+
+* column under test
+xcol clk ia4 ia3 ia2 ia1 ia0 iwe ic2 ic1 ic0 iref_we ical q margin_ok vdd 0 column
+xl0  q 0 0 vddb vddb l0 sky130_fd_sc_hd__inv_2
+cw0  q 0 15f
+
+* data cell 0 of row 0 holds 0, the reference cell starts at 1
+.ic v(xcol.q_r0c0)=0 v(xcol.qb_r0c0)={vdd} v(xcol.q_r0c1)={vdd} v(xcol.qb_r0c1)=0
+.ic v(xcol.q_r0c16)={vdd} v(xcol.qb_r0c16)=0
+
+.save v(clk) v(reset) v(cal_done) v(q) v(margin_ok) v(ic0) v(ic1) v(ic2)
+.save v(xcol.sae) v(xcol.xslice.sbl) v(xcol.xslice.sblb) v(xcol.xref.sbl) v(xcol.xref.sblb)
+.save v(xcol.q_r0c16)
+
+.tran 100p 125n
+
+.control
+set num_threads=1
+set filetype=binary
+run
+write column.raw
+.endc
+
+.end

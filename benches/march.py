@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# ============================================================================
+# march.py : figures of the march bench
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import measure
+import plan as plans
+import rawfile
+
+DOUT = [f"q{bit}" for bit in range(8)]
+CORE = "xmacro.xcore"
+
+
+def figures(table, vdd):
+    """Every figure of the march, in print order; raises Missing for the first one absent."""
+    plan = plans.march()
+    out = {}
+    edges = rawfile.crossings(table["time"], rawfile.vector(table, "clk"), vdd / 2, True)
+
+    calibration = measure.calibration(table, vdd)
+    out["cal_cycles"] = calibration["cycles"]
+    out["code"] = calibration["code"]
+    out["trials_passed"] = calibration["passed"]
+    # A search that never passed or never failed has not calibrated anything.
+    out["search_mixed"] = int(calibration["passed"] > 0 and calibration["failed"] > 0)
+
+    results = measure.reads(table, plan, vdd, DOUT, edges)
+    out["words_ok"] = measure.words_ok(results)
+    out["unique_ok"] = sum(1 for *_, expected, got, tag in results if tag == "unique" and got == expected)
+    out["access_ns"] = measure.access_time(table, results, vdd, DOUT) * 1e9
+    out["write_ns"] = measure.write_time(table, plan, vdd, edges, CORE) * 1e9
+    out["read_pj"] = measure.read_energy(table, results, vdd, "vmacro") * 1e12
+    out["standby_ua"] = measure.standby_current(table, plan, "vmacro") * 1e6
+    return out
+
+
+def main(folder, vdd):
+    try:
+        table = rawfile.read(Path(folder) / "march.raw")
+        out = figures(table, vdd)
+    except (rawfile.RawError, measure.Missing) as error:
+        print(f"march: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    if "SIGNOFF_VDD" not in os.environ:
+        sys.exit("march: SIGNOFF_VDD is not set")
+    sys.exit(main(os.environ.get("SIGNOFF_DIR", "."), float(os.environ["SIGNOFF_VDD"])))

@@ -1,0 +1,211 @@
+# ============================================================================
+# plan.py : cycle plans and stimulus for the macro benches
+# ============================================================================
+"""Access plans of the march and fixed benches, their PWL stimulus and expected reads."""
+
+import sys
+from pathlib import Path
+
+PERIOD = 10e-9          # 100 MHz
+FIRST_EDGE = 5e-9       # first rising clock edge
+EDGE = 100e-12          # every bench edge, 0 to 100%
+SETTLE = 2e-9           # inputs move this long after a rising edge
+STANDBY = 40e-9         # clock stopped low at the end
+
+WORDS = 32
+UNIQUE = {0: 0x35, 4: 0xA6, 8: 0x1D, 16: 0xE4}
+
+
+def row(address):
+    return address >> 1
+
+
+def checkerboard(address):
+    """Physical checkerboard: bit i of a word lies in column 2i + addr[0]."""
+    return 0xFF if (row(address) + (address & 1)) % 2 else 0x00
+
+
+def toggle_order():
+    """Read order in which every dout bit toggles on every checkerboard read."""
+    order = []
+    for base in range(0, WORDS, 4):
+        order += [base, base + 1, base + 3, base + 2]
+    return order
+
+
+def unique_word(address):
+    """Address-unique, bit-asymmetric words (37 is odd, so all 32 differ)."""
+    return (address * 37 + 0x5A) & 0xFF
+
+
+class Plan:
+    """A list of accesses, one per rising clock edge from `start` on."""
+
+    def __init__(self, start, ops, reset_release=None):
+        self.start, self.ops, self.reset_release = start, list(ops), reset_release
+
+    def edge(self, index):
+        return FIRST_EDGE + index * PERIOD
+
+    @property
+    def edges(self):
+        return self.start + len(self.ops) + 1
+
+    @property
+    def clock_stop(self):
+        """Time of the last falling edge; the clock stays low after it."""
+        return self.edge(self.edges - 1) + PERIOD / 2
+
+    @property
+    def stop(self):
+        return self.clock_stop + STANDBY
+
+    def accesses(self):
+        """(edge time, 'r' or 'w', address, data, tag) for every planned access."""
+        return [(self.edge(self.start + k), *op) for k, op in enumerate(self.ops)]
+
+    def expected_reads(self):
+        """(edge time, address, expected word, tag) for each read."""
+        memory, reads = {}, []
+        for time, kind, address, data, tag in self.accesses():
+            if kind == "w":
+                memory[address] = data
+            else:
+                reads.append((time, address, memory.get(address), tag))
+        return reads
+
+    def writes(self):
+        """(edge time, address, data, tag) for each write."""
+        return [(t, a, d, tag) for t, kind, a, d, tag in self.accesses() if kind == "w"]
+
+    # ------------------------------------------------------------------------
+    # Stimulus
+    # ------------------------------------------------------------------------
+
+    def clock(self):
+        points = [(0.0, 0)]
+        for index in range(self.edges):
+            rise = self.edge(index)
+            points += [(rise, 0), (rise + EDGE, 1), (rise + PERIOD / 2, 1),
+                       (rise + PERIOD / 2 + EDGE, 0)]
+        return points
+
+    def levels(self):
+        """Per-input level lists: {pin: [(time, 0 or 1)]}, each change SETTLE after an edge."""
+        pins = {f"a{i}": [(0.0, 0)] for i in range(5)}
+        pins.update({f"d{i}": [(0.0, 0)] for i in range(8)})
+        pins["we"] = [(0.0, 0)]
+        for k, (kind, address, data, _) in enumerate(self.ops):
+            change = self.edge(self.start + k - 1) + SETTLE
+            for i in range(5):
+                pins[f"a{i}"].append((change, (address >> i) & 1))
+            for i in range(8):
+                pins[f"d{i}"].append((change, ((data or 0) >> i) & 1))
+            pins["we"].append((change, int(kind == "w")))
+        if self.ops:
+            change = self.edge(self.start + len(self.ops) - 1) + SETTLE
+            pins["we"].append((change, 0))
+        return pins
+
+
+def pwl(node, steps):
+    """Step list [(t, 0/1)] into a PWL source with EDGE-long ramps."""
+    points, level = [], steps[0][1]
+    points.append((0.0, level))
+    for time, value in steps[1:]:
+        if value != level:
+            points += [(time, level), (time + EDGE, value)]
+            level = value
+    words = " ".join(f"{t * 1e9:.4f}n {'{vdd}' if v else '0'}" for t, v in points)
+    body, line, out = words.split(" "), "", []
+    for index in range(0, len(body), 2):
+        pair = body[index] + " " + body[index + 1]
+        if len(line) + len(pair) > 90:
+            out.append(line)
+            line = ""
+        line += (" " if line else "") + pair
+    out.append(line)
+    return f"v{node} {node} 0 pwl(" + "\n+ ".join(out) + ")"
+
+
+def clock_steps(points):
+    """Clock points as steps for pwl(); each ramp starts EDGE before its point."""
+    steps = [(0.0, 0)]
+    for time, value in points[1:]:
+        if value != steps[-1][1]:
+            steps.append((time - EDGE, value))
+    return steps
+
+
+def initial_state(plan, core):
+    """.ic cards: every data cell holds the inverse of its first write, the reference cell 1."""
+    first = {}
+    for _, address, data, _ in plan.writes():
+        first.setdefault(address, data)
+    lines = []
+    for address, data in sorted(first.items()):
+        for bit in range(8):
+            cell = f"r{row(address)}c{2 * bit + (address & 1)}"
+            stored = 1 - ((data >> bit) & 1)
+            lines.append(f".ic v({core}.xarray.q_{cell})={{{'vdd' if stored else '0'}}} "
+                         f"v({core}.xarray.qb_{cell})={{{'0' if stored else 'vdd'}}}")
+    lines.append(f".ic v({core}.xarray.q_r0c16)={{vdd}} v({core}.xarray.qb_r0c16)=0")
+    return lines
+
+
+def saved(core):
+    """Nodes the post scripts read: storage nodes and word lines besides the pins."""
+    nodes = [f"{core}.xarray.q_r{r}c{c}" for r in range(16) for c in range(16)]
+    nodes += [f"{core}.xarray.q_r0c16"]
+    nodes += [f"{core}.wl{r}" for r in range(16)]
+    return [".save " + " ".join(f"v({node})" for node in nodes[i:i + 6])
+            for i in range(0, len(nodes), 6)]
+
+
+# ----------------------------------------------------------------------------
+# The two plans
+# ----------------------------------------------------------------------------
+
+def march():
+    """Calibration, checkerboard write and read, then distinct words at 0, 4, 8, 16."""
+    ops = [("w", a, checkerboard(a), "checkerboard") for a in range(WORDS)]
+    ops += [("r", a, None, "checkerboard") for a in toggle_order()]
+    ops += [("w", a, word, "unique") for a, word in UNIQUE.items()]
+    ops += [("r", a, None, "unique") for a in UNIQUE]
+    # reset high over edges 0 and 1, released mid-way through the low phase
+    return Plan(start=10, ops=ops, reset_release=FIRST_EDGE + PERIOD + 0.75 * PERIOD)
+
+
+def fixed():
+    """Address-unique words written to all 32 addresses, then read back."""
+    ops = [("w", a, unique_word(a), "unique") for a in range(WORDS)]
+    ops += [("r", a, None, "unique") for a in range(WORDS)]
+    return Plan(start=1, ops=ops)
+
+
+def write_stimulus(plan, path, with_reset, core):
+    lines = [
+        "* " + "=" * 76,
+        f"* {Path(path).name} : stimulus, generated by plan.py",
+        "* " + "=" * 76,
+        "* Generated file: edit benches/plan.py and run it again.",
+        "",
+        pwl("clk_src", clock_steps(plan.clock())),
+    ]
+    if with_reset:
+        release = plan.reset_release
+        lines.append(f"vreset reset 0 pwl(0 0 0.5n 0 0.6n {{vdd}} {release * 1e9:.4f}n {{vdd}} "
+                     f"{(release + EDGE) * 1e9:.4f}n 0)")
+    for pin, steps in plan.levels().items():
+        lines.append(pwl(pin, steps))
+    lines += ["", "* initial state"] + initial_state(plan, core)
+    lines += ["", "* saved nodes"] + saved(core)
+    lines += ["", f".tran 100p {plan.stop * 1e9:.4f}n"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    here = Path(__file__).parent
+    write_stimulus(march(), here / "march_stimulus.spice", with_reset=True, core="xmacro.xcore")
+    write_stimulus(fixed(), here / "fixed_stimulus.spice", with_reset=False, core="xcore")
+    sys.exit(0)

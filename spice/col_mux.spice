@@ -1,0 +1,23 @@
+* ============================================================================
+* col_mux.spice : 2:1 read and write column select
+* ============================================================================
+
+.subckt col_mux bl0 blb0 bl1 blb1 sbl sblb wbl wblb rsel0_b rsel1_b wsel0 wsel1 vdd vss
+
+* read pass, column 0
+xr_bl0  sbl  rsel0_b bl0  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xr_blb0 sblb rsel0_b blb0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+
+* read pass, column 1
+xr_bl1  sbl  rsel1_b bl1  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xr_blb1 sblb rsel1_b blb1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+
+* write pass, column 0
+xw_bl0  bl0  wsel0 wbl  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xw_blb0 blb0 wsel0 wblb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* write pass, column 1
+xw_bl1  bl1  wsel1 wbl  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xw_blb1 blb1 wsel1 wblb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+.ends col_mux

@@ -1,0 +1,31 @@
+* ============================================================================
+* ref_slice.spice : reference column periphery with margin amplifier
+* ============================================================================
+
+.subckt ref_slice bl blb pch_b wsel wen sae sae_b cal margin_ok vdd vss
+
+* precharge, dummy partner and mux
+* The dummy pair stands for the unselected column of a data slice, so the
+* amplifier inputs see the same junctions as on a data bit.
+xpre0  bl blb pch_b vdd vss                                     precharge
+xpre1  dbl dblb pch_b vdd vss                                   precharge
+xmux   bl blb dbl dblb sbl sblb wbl wblb vss vdd wsel vss vdd vss col_mux
+
+* known value 0 on the write driver
+xwd    vss vdd wen wbl wblb vdd vss                             write_driver
+
+* margin amplifier, latched result
+xsa    sbl sblb sae sae_b cal out outb vdd vss                  margin_sa
+xout   outb out margin_ok vdd vss                               dout_latch
+
+* wiring estimates, as on a data slice
+cdbl   dbl   vss  2.0f
+cdblb  dblb  vss  2.0f
+csbl   sbl   vss  1.5f
+csblb  sblb  vss  1.5f
+cwbl   wbl   vss  1.0f
+cwblb  wblb  vss  1.0f
+cout   out   vss  0.5f
+coutb  outb  vss  0.5f
+
+.ends ref_slice

@@ -1,0 +1,31 @@
+* ============================================================================
+* margin_sa.spice : skewed calibration sense amplifier
+* ============================================================================
+
+.subckt margin_sa sbl sblb sae sae_b cal out outb vdd vss
+
+* isolation, open while sae is high
+xiso_a  a    sae   sbl  vdd sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58
+xiso_b  ab   sae   sblb vdd sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58
+
+* latch
+xup_a   a    ab    vdd  vdd sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 nf=2 ad=0.580 as=1.160 pd=4.58  ps=9.16
+xup_b   ab   a     vdd  vdd sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 nf=2 ad=0.580 as=1.160 pd=4.58  ps=9.16
+xdn_a   a    ab    cs   vss sky130_fd_pr__nfet_01v8     w=16.0 l=0.25 nf=4 ad=2.320 as=3.480 pd=17.16 ps=25.74
+xdn_b   ab   a     cs   vss sky130_fd_pr__nfet_01v8_lvt w=22.0 l=0.25 nf=4 ad=3.190 as=4.785 pd=23.16 ps=34.74
+
+* tail, gated by cal so it fires only in calibration reads
+xtail   cs   cal   mid  vss sky130_fd_pr__nfet_01v8     w=8.0  l=0.15 ad=1.160 as=1.160 pd=8.29  ps=8.29
+xen     mid  sae   vss  vss sky130_fd_pr__nfet_01v8     w=8.0  l=0.15 ad=1.160 as=2.320 pd=8.29  ps=16.58
+
+* outputs held low while sae is low
+xop_o1  po   sae_b vdd  vdd sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.580 as=0.290 pd=4.58  ps=2.29
+xop_o2  out  ab    po   vdd sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.290 as=0.580 pd=2.29  ps=4.58
+xon_o1  out  sae_b vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xon_o2  out  ab    vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xop_b1  pb   sae_b vdd  vdd sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.580 as=0.290 pd=4.58  ps=2.29
+xop_b2  outb a     pb   vdd sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.290 as=0.580 pd=2.29  ps=4.58
+xon_b1  outb sae_b vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xon_b2  outb a     vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+.ends margin_sa
