@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := spice/levels/sram_core.spice spice/levels/array.spice \
              benches/march_stimulus.spice benches/fixed_stimulus.spice
 
-.PHONY: all build rtl netlists unit test clean
+.PHONY: all build rtl netlists unit test column-codes clean
 
 all: build
 	signoff sim signoff/sram32x8.toml march --corner $(CORNER)
@@ -49,6 +49,10 @@ test: build unit
 	    echo "wall time $$config: $$(( $$(date +%s) - start )) s"; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# Split against every forced code at tt, nominal devices; recorded, not in CI
+column-codes: build
+	signoff sim records/column_codes.toml codes --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -48,7 +48,10 @@ meas tran ref_low   find v(xcol.xref.sbl)    when v(xcol.sae)=$&half rise=2
 meas tran margin    find v(margin_ok) at=24n
 let split = (data_high - data_low) * 1000
 let ref_split = (ref_high - ref_low) * 1000
-let passed = margin > half
+let passed = 0
+if margin > half
+  let passed = 1
+end
 echo "split_mv = $&split"
 echo "ref_split_mv = $&ref_split"
 echo "margin_pass = $&passed"

@@ -9,7 +9,7 @@ from pathlib import Path
 PERIOD = 10e-9          # 100 MHz
 FIRST_EDGE = 5e-9       # first rising clock edge
 EDGE = 100e-12          # every bench edge, 0 to 100%
-SETTLE = 2e-9           # inputs move this long after a rising edge
+SETTLE = 8e-9           # inputs move this long after a rising edge, in the quiet part of the cycle
 STANDBY = 40e-9         # clock stopped low at the end
 
 WORDS = 32

@@ -9,6 +9,7 @@ sa_offset: sense amplifier input offset by binary search on a loaded column
 .param input_skew = 0
 .param dv_set     = 0
 .param c_bitline  = 15f
+.param c_input    = 31f
 .param t_split    = 0.5n
 
 * supplies
@@ -26,9 +27,9 @@ vsae  sae_src 0 pwl(0 0 1.0n 0 1.1n {vdd})
 xisae sae_src vss vss vdd vdd sae_b sky130_fd_sc_hd__inv_4
 xbsae sae_b   vss vss vdd vdd sae   sky130_fd_sc_hd__inv_8
 
-* Wire and the gate load of the other eight amplifiers on one sense enable
-csae   sae   0 70f
-csaeb  sae_b 0 40f
+* the other eight amplifiers (13.9 fF and 5.5 fF each at tt) and wire
+csae   sae   0 125f
+csaeb  sae_b 0 55f
 
 * ----------------------------------------------------------------------------
 * Column
@@ -48,11 +49,13 @@ xmux  bl0 blb0 bl1 blb1 sbl sblb wbl wblb vss vdd vss vss vdd vss col_mux
 xwd   vss vdd vss wbl wblb vdd vss write_driver
 
 * Cell read current stand-in: the lower bitline discharges by about dv_set
-* before sense enable and stops, as the word line would.
-ibl0  bl0  0 pwl(0 0 0.45n 0 0.47n {max(-dv_set, 0)*(c_bitline+12f)/t_split}
-+                  {0.45n+t_split} {max(-dv_set, 0)*(c_bitline+12f)/t_split} {0.47n+t_split} 0)
-iblb0 blb0 0 pwl(0 0 0.45n 0 0.47n {max(dv_set, 0)*(c_bitline+12f)/t_split}
-+                  {0.45n+t_split} {max(dv_set, 0)*(c_bitline+12f)/t_split} {0.47n+t_split} 0)
+* before sense enable and stops, as the word line would. c_input estimates
+* the mux and amplifier load behind the bitline. The search reports the
+* split it measures, so this estimate only sets the search range.
+ibl0  bl0  0 pwl(0 0 0.45n 0 0.47n {max(-dv_set, 0)*(c_bitline+c_input)/t_split}
++                  {0.45n+t_split} {max(-dv_set, 0)*(c_bitline+c_input)/t_split} {0.47n+t_split} 0)
+iblb0 blb0 0 pwl(0 0 0.45n 0 0.47n {max(dv_set, 0)*(c_bitline+c_input)/t_split}
++                  {0.45n+t_split} {max(dv_set, 0)*(c_bitline+c_input)/t_split} {0.47n+t_split} 0)
 
 * ----------------------------------------------------------------------------
 * Amplifier and its output latch
@@ -84,7 +87,6 @@ let hi       = 0.1
 let meas_lo  = 0
 let meas_hi  = 0
 let decision = 0
-let balanced = 0
 let failed   = 0
 let step     = 0
 
@@ -100,11 +102,11 @@ while step < 12
   end
   alterparam dv_set = $&target
   reset
-  tran 5p 1.8n
+  tran 5p 2.4n
   let input = v(sbl) - v(sblb)
   meas tran split  find input when v(sae)=$vh rise=1
-  meas tran v_out  find v(out)  at=1.7n
-  meas tran v_outb find v(outb) at=1.7n
+  meas tran v_out  find v(out)  at=2.3n
+  meas tran v_outb find v(outb) at=2.3n
   set split_now = "$&split"
   set out_now   = "$&v_out"
   set outb_now  = "$&v_outb"
@@ -138,7 +140,6 @@ while step < 12
   if decision = 0
     let meas_lo  = $split_now
     let meas_hi  = $split_now
-    let balanced = 1
     break
   end
   let step = step + 1

@@ -10,10 +10,10 @@
 * ----------------------------------------------------------------------------
 
 * 18 registers, the dummy register and about 12 fF of wire on each phase
-xckb_n  ckb   clk   vss  vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xckb_p  ckb   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xck_n   ck    ckb   vss  vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xck_p   ck    ckb   vdd  vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
+xckb_n ckb      clk      vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xckb_p ckb      clk      vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
+xck_n  ck       ckb      vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xck_p  ck       ckb      vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
 
 * ----------------------------------------------------------------------------
 * Dummy decode path
@@ -26,142 +26,161 @@ xck_p   ck    ckb   vdd  vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=
 * settled at every corner. It is reset while ck is low.
 
 * slave node, charged through a copy of the slave pass gate
-xd_tn   ds    ck    vdd  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd_tp   ds    ckb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd_rst  ds    ckb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd_tn  ds       ck       vdd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd_tp  ds       ckb      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd_rst ds       ckb      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * q and qb
-xd_qn   dq    ds    vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xd_qp   dq    ds    vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xd_qbn  dqb   dq    vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xd_qbp  dqb   dq    vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xd_qn  dq       ds       vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xd_qp  dq       ds       vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xd_qbn dqb      dq       vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xd_qbp dqb      dq       vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * fanout of q and qb into the predecoders
-xd_lqn  vss   dq    vss  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xd_lqp  vdd   dq    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xd_lbn  vss   dqb   vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xd_lbp  vdd   dqb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd_lqn vss      dq       vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xd_lqp vdd      dq       vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xd_lbn vss      dqb      vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xd_lbp vdd      dqb      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * predecode gate, switching input on the bottom of the stack
-xd_at   dna   vdd   dsa  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26  ps=1.13
-xd_ab   dsa   dqb   vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
-xd_ap1  dna   vdd   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
-xd_ap2  dna   dqb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
-xd_pn   dpa   dna   vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xd_pp   dpa   dna   vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xd_at  dna      vdd      dsa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26  ps=1.13
+xd_ab  dsa      dqb      vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xd_ap1 dna      vdd      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xd_ap2 dna      dqb      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xd_pn  dpa      dna      vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xd_pp  dpa      dna      vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * three more row gates and 6 fF of line wiring (4.7 um of gate)
-xd_lpn  vss   dpa   vss  vss sky130_fd_pr__nfet_01v8 w=7.2  l=0.15 ad=2.088  as=2.088  pd=14.98 ps=14.98
-xd_lpp  vdd   dpa   vdd  vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xd_lpn vss      dpa      vss vss sky130_fd_pr__nfet_01v8 w=7.2  l=0.15 ad=2.088  as=2.088  pd=14.98 ps=14.98
+xd_lpp vdd      dpa      vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 
 * row gate, switching input on the bottom of the stack
-xd_rt   drow  vdd   dsr  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26  ps=1.13
-xd_rb   dsr   dpa   vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
-xd_rp1  drow  vdd   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
-xd_rp2  drow  dpa   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xd_rt  drow     vdd      dsr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26  ps=1.13
+xd_rb  dsr      dpa      vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xd_rp1 drow     vdd      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xd_rp2 drow     dpa      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
 
 * driver input copy, which also gives clk_dly its polarity
-xd_yn   clk_dly drow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xd_yp   clk_dly drow vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xd_yn  clk_dly  drow     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xd_yp  clk_dly  drow     vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
 * ----------------------------------------------------------------------------
 * Word-line enable
 * ----------------------------------------------------------------------------
 
 * wl_en = clk_dly.ck.sae_b, with clk_dly next to the output for a fast rise
-xe_n1   wlnb  clk_dly se1 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.2175 pd=3.58  ps=1.79
-xe_n2   se1   sae_b se2  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.2175 as=0.2175 pd=1.79  ps=1.79
-xe_n3   se2   ck    vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.2175 as=0.435  pd=1.79  ps=3.58
-xe_p1   wlnb  clk_dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xe_p2   wlnb  sae_b vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xe_p3   wlnb  ck    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xe_in   wl_en wlnb  vss  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xe_ip   wl_en wlnb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* and wide P for a fast end. The inverter drives the wlg_b gate and sae_copy.
+xe_n1  wlnb     clk_dly  se1 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.2175 pd=3.58  ps=1.79
+xe_n2  se1      sae_b    se2 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.2175 as=0.2175 pd=1.79  ps=1.79
+xe_n3  se2      ck       vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.2175 as=0.435  pd=1.79  ps=3.58
+xe_p1  wlnb     clk_dly  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
+xe_p2  wlnb     sae_b    vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
+xe_p3  wlnb     ck       vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
+xe_in  wl_en    wlnb     vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xe_ip  wl_en    wlnb     vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Word-line driver enables
 * ----------------------------------------------------------------------------
 
 * rwl_enb and wlg_b come from the same NAND2 scaled to their loads, so the
-* replica and data word lines see equal gate delays after wl_en and wl_en_d.
-* The one-driver copy has its spare input tied high on the bottom.
-xr_nt   rwl_enb wl_en sr  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42  ps=0.71
-xr_nb   sr    vdd   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
-xr_p1   rwl_enb wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
-xr_p2   rwl_enb vdd vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+* replica and data word lines pass the same gates after wl_en and wl_en_d.
+* The one-driver copy has its spare input tied high on the bottom. Its wl_en
+* edge is slower than the wl_en_d edge, which about offsets the polarity
+* inverter at the input of sae_copy.
+xr_nt  rwl_enb  wl_en    sr  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42  ps=0.71
+xr_nb  sr       vdd      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+xr_p1  rwl_enb  wl_en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xr_p2  rwl_enb  vdd      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
 
 * sixteen drivers and the run past sixteen rows
-xg_nt   wlg_b wl_en_d sg  vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.15 ad=1.595  as=0.7975 pd=11.58 ps=5.79
-xg_nb   sg    wl_en vss  vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.15 ad=0.7975 as=1.595  pd=5.79  ps=11.58
-xg_p1   wlg_b wl_en_d vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=0.7975 as=1.595  pd=5.79  ps=11.58
-xg_p2   wlg_b wl_en vdd  vdd sky130_fd_pr__pfet_01v8 w=5.5  l=0.15 ad=0.7975 as=1.595  pd=5.79  ps=11.58
+xg_nt  wlg_b    wl_en_d  sg  vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.15 ad=1.595  as=0.7975 pd=11.58 ps=5.79
+xg_nb  sg       wl_en    vss vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.15 ad=0.7975 as=1.595  pd=5.79  ps=11.58
+xg_p1  wlg_b    wl_en_d  vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=1.16   as=2.32   pd=8.29  ps=16.58
+xg_p2  wlg_b    wl_en    vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=1.16   as=2.32   pd=8.29  ps=16.58
 
 * ----------------------------------------------------------------------------
 * Precharge
 * ----------------------------------------------------------------------------
 
 * late_b goes high only after ck and wl_en_d are both low. In a write the
-* word line falls before wl_en_d does, so precharge and the write drivers
-* release only after the word line is off.
-xl_p1   slp   ck    vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
-xl_p2   late_b wl_en_d slp vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58   as=0.29   pd=4.58  ps=2.29
-xl_n1   late_b ck   vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xl_n2   late_b wl_en_d vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+* word line falls before wl_en_d does, so precharge comes back only after the
+* word line is off. The series P is small because the precharge start is not
+* timing critical.
+xl_p1  slp      ck       vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
+xl_p2  late_b   wl_en_d  slp vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.29   pd=4.58  ps=2.29
+xl_n1  late_b   ck       vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xl_n2  late_b   wl_en_d  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
 
 * 19 precharge slices
-xp_n    pch_b late_b vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xp_p    pch_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
+xp_n   pch_b    late_b   vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xp_p   pch_b    late_b   vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
 
 * ----------------------------------------------------------------------------
 * Write enables and column selects
 * ----------------------------------------------------------------------------
 
+* The write enables follow wl_en_d. It rises well after the column select and
+* data registers have settled, so a write never drives a column with the last
+* cycle's select or data, and the enables still lead the word line by two of
+* its four gates. It falls only after the word line is off, so the write
+* drivers release last.
+
 * inverted register outputs
-xw_wn   we_qb we_q  vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-xw_wp   we_qb we_q  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xw_rn   ref_qb ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw_rp   ref_qb ref_we_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* we_qb feeds both column selects
+xw_wn  we_qb    we_q     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xw_wp  we_qb    we_q     vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xw_rn  ref_qb   ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xw_rp  ref_qb   ref_we_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * wsel_ref = ref_we_q
-xs_rn   wsel_ref ref_qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xs_rp   wsel_ref ref_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs_rn  wsel_ref ref_qb   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xs_rp  wsel_ref ref_qb   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
-* we_en = we_q.late
-xw_ep1  swe   we_qb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26  ps=1.13
-xw_ep2  we_en late_b swe vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26  ps=1.13
-xw_en1  we_en we_qb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
-xw_en2  we_en late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+* we_en = we_q.wl_en_d
+xw_nt  we_enb   wl_en_d  swe vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42  ps=0.71
+xw_nb  swe      we_q     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+xw_p1  we_enb   wl_en_d  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+xw_p2  we_enb   we_q     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+xw_in  we_en    we_enb   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xw_ip  we_en    we_enb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-* wen_data = we_q./ref_we_q.late, eight write drivers
-xd_ep1  sd1   we_qb vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.87   pd=3.29  ps=6.58
-xd_ep2  sd2   ref_we_q sd1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435  as=0.435  pd=3.29  ps=3.29
-xd_ep3  wen_data late_b sd2 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87  as=0.435  pd=6.58  ps=3.29
-xd_en1  wen_data we_qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xd_en2  wen_data ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29  pd=1.29  ps=2.58
-xd_en3  wen_data late_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+* wen_data = we_q./ref_we_q.wl_en_d, eight write drivers
+* 4 um P for the enable rise into 24 um of driver gates
+xd_n1  wdb      wl_en_d  sd1 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.2175 pd=3.58  ps=1.79
+xd_n2  sd1      we_q     sd2 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.2175 as=0.2175 pd=1.79  ps=1.79
+xd_n3  sd2      ref_qb   vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.2175 as=0.435  pd=1.79  ps=3.58
+xd_p1  wdb      wl_en_d  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xd_p2  wdb      we_q     vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xd_p3  wdb      ref_qb   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xd_in  wen_data wdb      vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xd_ip  wen_data wdb      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* wen_ref = we_q.ref_we_q.late, one write driver
-xf_ep1  sf1   we_qb vdd  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55  ps=3.1
-xf_ep2  sf2   ref_qb sf1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55  ps=1.55
-xf_ep3  wen_ref late_b sf2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1  ps=1.55
-xf_en1  wen_ref we_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
-xf_en2  wen_ref ref_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-xf_en3  wen_ref late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+* wen_ref = we_q.ref_we_q.wl_en_d, one write driver
+xf_n1  wfb      wl_en_d  sf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26  ps=1.13
+xf_n2  sf1      we_q     sf2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.13  ps=1.13
+xf_n3  sf2      ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xf_p1  wfb      wl_en_d  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+xf_p2  wfb      we_q     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+xf_p3  wfb      ref_we_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
+xf_in  wen_ref  wfb      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xf_ip  wen_ref  wfb      vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * wsel0 = we_q./ref_we_q./a0_q, eight column muxes
-xs0_p1  s01   we_qb vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.87   pd=3.29  ps=6.58
-xs0_p2  s02   ref_we_q s01 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435  as=0.435  pd=3.29  ps=3.29
-xs0_p3  wsel0 a0_q  s02  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.435  pd=6.58  ps=3.29
-xs0_n1  wsel0 we_qb vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xs0_n2  wsel0 ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xs0_n3  wsel0 a0_q  vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+* Series P at 3 um, the select has the register-to-word-line time to rise.
+xs0_p1 s01      we_qb    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.87   pd=3.29  ps=6.58
+xs0_p2 s02      ref_we_q s01 vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.435  pd=3.29  ps=3.29
+xs0_p3 wsel0    a0_q     s02 vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.435  pd=6.58  ps=3.29
+xs0_n1 wsel0    we_qb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xs0_n2 wsel0    ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xs0_n3 wsel0    a0_q     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
 
 * wsel1 = we_q./ref_we_q.a0_q
-xs1_p1  s11   we_qb vdd  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.87   pd=3.29  ps=6.58
-xs1_p2  s12   ref_we_q s11 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435  as=0.435  pd=3.29  ps=3.29
-xs1_p3  wsel1 a0_qb s12  vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.435  pd=6.58  ps=3.29
-xs1_n1  wsel1 we_qb vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xs1_n2  wsel1 ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xs1_n3  wsel1 a0_qb vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xs1_p1 s11      we_qb    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.87   pd=3.29  ps=6.58
+xs1_p2 s12      ref_we_q s11 vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.435  pd=3.29  ps=3.29
+xs1_p3 wsel1    a0_qb    s12 vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.435  pd=6.58  ps=3.29
+xs1_n1 wsel1    we_qb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xs1_n2 wsel1    ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xs1_n3 wsel1    a0_qb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
 
 .ends timing_ctl

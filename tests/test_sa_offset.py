@@ -1,0 +1,89 @@
+# ============================================================================
+# test_sa_offset.py : tests of the sense amplifier offset search
+# ============================================================================
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "tests" / "cases" / "sa_offset_case.toml"
+AMPLIFIER = ROOT / "spice" / "sense_amp.spice"
+
+FIGURE = re.compile(r"^offset_mv = (\S+)\s*$", re.M)
+SKEW = re.compile(r"^\.param input_skew=(\S+)\s*$", re.M)
+
+
+def simulate(out, *options):
+    assert shutil.which("signoff"), "signoff is not installed"
+    command = ["signoff", "sim", "-j", "2", "--out", str(out), str(CONFIG),
+               "sa_offset", "--corner", "tt", "--samples", "0", *options]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
+    runs = sorted((out / "spec" / "sa_offset").glob("*/run.log"))
+    assert runs, result.stdout + result.stderr
+    return result, runs
+
+
+def offsets(runs):
+    found = {}
+    for log in runs:
+        deck = log.with_name("run.sp").read_text()
+        skews = SKEW.findall(deck)
+        skew = float(skews[-1]) if skews else 0.0
+        figures = FIGURE.findall(log.read_text())
+        found[skew] = [float(value) for value in figures]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+# A source of input_skew in series with the amplifier's sbl input lifts what
+# it sees by exactly that much. The search reports the split at the mux
+# output, so a planted +20 mV must move the result by -20 mV and -20 mV by
+# +20 mV. The nominal amplifier is symmetric and reads near 0.
+
+def test_planted_skew(tmp_path):
+    result, runs = simulate(tmp_path, "--at", "input_skew=0,0.02,-0.02")
+    found = offsets(runs)
+    assert sorted(found) == [-0.02, 0.0, 0.02], result.stdout
+    for skew, values in found.items():
+        assert len(values) == 1, (skew, values)
+
+    zero = found[0.0][0]
+    assert abs(zero) < 2.0
+    assert found[0.02][0] - zero == pytest.approx(-20.0, abs=2.0)
+    assert found[-0.02][0] - zero == pytest.approx(20.0, abs=2.0)
+
+
+# ----------------------------------------------------------------------------
+# Runs that must give no figure
+# ----------------------------------------------------------------------------
+
+# A 150 mV skew puts the balance point outside the +-100 mV search range,
+# so the read at one end of the range gives the wrong decision.
+def test_offset_out_of_range(tmp_path):
+    result, runs = simulate(tmp_path, "--at", "input_skew=0.15")
+    found = offsets(runs)
+    assert found == {0.15: []}, result.stdout
+    assert "no decision" in runs[0].read_text()
+
+
+# An amplifier whose tail never turns on leaves both outputs low.
+def test_amplifier_never_resolves(tmp_path):
+    dead = tmp_path / "amplifier"
+    dead.mkdir()
+    text = AMPLIFIER.read_text()
+    broken = re.sub(r"^(xen\s+mid\s+)sae\b", r"\1vss", text, flags=re.M)
+    assert broken != text
+    (dead / "sense_amp.spice").write_text(broken)
+
+    result, runs = simulate(tmp_path / "out", "-D", f"amplifier={dead}")
+    found = offsets(runs)
+    assert found == {0.0: []}, result.stdout
+    assert "no decision" in runs[0].read_text()
