@@ -3,9 +3,7 @@
 # column.py : figures of the column bench
 # ============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 import measure
 import rawfile
@@ -48,18 +46,5 @@ def figures(table, vdd):
     }
 
 
-def main(folder, vdd):
-    try:
-        out = figures(rawfile.read(Path(folder) / "column.raw"), vdd)
-    except (rawfile.RawError, measure.Missing) as error:
-        print(f"column: {error}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    if "SIGNOFF_VDD" not in os.environ:
-        sys.exit("column: SIGNOFF_VDD is not set")
-    sys.exit(main(os.environ.get("SIGNOFF_DIR", "."), float(os.environ["SIGNOFF_VDD"])))
+    sys.exit(measure.post("column", "column.raw", figures))

@@ -3,9 +3,7 @@
 # march.py : figures of the march bench
 # ============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 import measure
 import plan as plans
@@ -38,19 +36,5 @@ def figures(table, vdd):
     return out
 
 
-def main(folder, vdd):
-    try:
-        table = rawfile.read(Path(folder) / "march.raw")
-        out = figures(table, vdd)
-    except (rawfile.RawError, measure.Missing) as error:
-        print(f"march: {error}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    if "SIGNOFF_VDD" not in os.environ:
-        sys.exit("march: SIGNOFF_VDD is not set")
-    sys.exit(main(os.environ.get("SIGNOFF_DIR", "."), float(os.environ["SIGNOFF_VDD"])))
+    sys.exit(measure.post("march", "march.raw", figures))

@@ -3,6 +3,10 @@
 # ============================================================================
 """Words read back, access and write time, read energy, standby and calibration figures."""
 
+import os
+import sys
+from pathlib import Path
+
 import numpy as np
 
 import plan as plans
@@ -148,3 +152,19 @@ def calibration(table, vdd, trials=3, prefix="xmacro.", code_prefix="xmacro.i"):
     for bit, name in enumerate(f"{code_prefix}c{bit}" for bit in range(3)):
         code |= int(rawfile.vector(table, name)[-1] > vdd / 2) << bit
     return {"cycles": len(rises), "passed": sum(outcomes), "failed": trials - sum(outcomes), "code": code}
+
+
+def post(bench, raw_name, figures):
+    """Read the run's raw file, print every figure as name = value; 1 when any is missing."""
+    if "SIGNOFF_VDD" not in os.environ:
+        print(f"{bench}: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        out = figures(rawfile.read(folder / raw_name), float(os.environ["SIGNOFF_VDD"]))
+    except (rawfile.RawError, Missing) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -29,7 +29,9 @@ results table of the README; "none yet" means no run covers it so far.
      - ``sae_copy`` delays the data word lines behind RWL by the sense-enable
        path, so the split at SAE is about (C_RBL / C_BL) dV_trip / n.
      - column bench at every listed corner (code printed); recorded code sweep
-       ``make column-codes`` at tt, nominal devices
+       ``make column-codes`` at tt, nominal devices, where code 7 fails the
+       margin read but the crossing lies between codes 1 and 2 (design
+       failure 3.1, listed)
    * - DR2
      - One guard step of ratio 1.7 gives about 100 mV worst of 30 at ss_cold
        once the margin amplifier's own sigma and drift are counted.
@@ -45,15 +47,17 @@ results table of the README; "none yet" means no run covers it so far.
      - serious
      - The reference slice uses the same precharge, mux (with a dummy partner
        pair) and write driver as a data slice.
-     - column bench prints ``split_mv``, ``ref_split_mv`` and their ratio
+     - column bench prints ``split_mv``, ``ref_split_mv`` and their ratio,
+       which lies between 1.0 and 1.3 at the calibrated code
    * - DR4
      - With the kit's mismatch on minimum devices, a 160 mV nominal read SNM
        leaves about 99 mV worst of 30.
      - serious
      - NMOS devices of the cell off minimum size, nominal SNM above
        120 mV plus 2.5 sigma at sf_hot.
-     - ``read_snm`` row, snm bench at five corners, 30 samples, sigma printed
-       by the sign-off
+     - ``read_snm`` row, snm bench at five corners, 30 samples; the
+       ``read_snm_sigma`` row prints the sigma at sf_hot against the cell
+       budget
    * - DR5
      - The kit's sf is fast NMOS with slow PMOS; the plan had the read and
        write corners swapped.
@@ -75,7 +79,8 @@ results table of the README; "none yet" means no run covers it so far.
      - serious
      - Rows 1 to 15 of the reference column are ``tied_cell`` instances; the
        march sets every data cell by ``.ic``.
-     - march ``read_pj`` and ``standby_ua`` at tt
+     - march ``read_pj`` and ``standby_ua`` at tt (7.54 pJ, listed, and
+       0.21 uA)
    * - DR8
      - The bench table summed to 188 CPU-minutes before any fault or drawn
        cell.

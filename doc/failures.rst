@@ -43,3 +43,49 @@ fix. Figures are from the schematic at the corner named.
    forced tens of thousands of points and the fixed bench needed far more
    than its budget. The benches print at 100 ps and let the step control
    place points at the edges.
+
+2.4 Co-simulation voided by time reversal
+   d_cosim printed "time reversal" when the bench moved the user inputs
+   close to a clock edge, where ngspice rejects and retakes time steps after
+   the controller has already advanced, and ngspice voided the march. The
+   user inputs now move 8 ns after a rising edge, in the quiet part of the
+   cycle, well ahead of the 1 ns setup window.
+
+2.5 Event-driven instances slow the whole transient
+   One adc_bridge alone raised the time points of a 230 ns core run from
+   3380 to 5890, because every event forces a breakpoint. The march at tt
+   therefore takes about 20 minutes against its run budget of 13 minutes.
+   A looser reltol (2e-3) with a 500 ps print step saved 28% but changed the
+   fixed bench's result (section 3.2), so the default tolerance stays and the
+   run-time miss is listed.
+
+3 Read path
+===========
+
+3.1 Margin amplifier threshold far above its static offset
+   The margin amplifier's static offset is 85 to 105 mV, yet in the column at
+   tt the reference split at which it first reads the known 0 lies between
+   188 mV (code 2, fails) and 344 mV (code 0, passes), so the calibration
+   ends on code 0 instead of in mid-range. A run at code 2 with every node
+   saved shows why. The replica trips about 100 ps after RWL, so the data
+   word line rises only about 100 ps before SAE and most of the split builds
+   while SAE is rising. SAE couples the amplifier inputs up to about 2.0 V
+   through the isolation devices, and when the tail turns on the latch nodes
+   carry only 86 mV of the 222 mV on the inputs, which the skewed pair
+   overrides. Two attempts are recorded. Widening the isolation devices of
+   both amplifiers from 1 um to 4 um moved code 0 from fail to pass but not
+   code 2. A 50 fF kit MIM capacitor on RBL, tried in a scratch copy, doubled
+   the split at every code (ref split 684, 512, 299 and 120 mV at codes 0,
+   2, 3 and 4) but code 3 still failed at 299 mV, so the threshold is not a
+   fixed voltage and more RBL load alone does not place the crossing. The
+   capacitor was not kept. The open item is the amplifier's sampling
+   (isolation closed before the tail conducts, and no coupling of SAE onto
+   the inputs), followed by the RBL load.
+
+3.2 Fixed bench sensitive to the time-step tolerance
+   At reltol 2e-3 and a 500 ps print step the fixed bench read back 29 words,
+   with dout not updated at the reads of addresses 0, 8 and 24, while the
+   default tolerance reads all 32. A result that moves with the solver's
+   tolerance points to a race in the read path, most likely the short
+   overlap of the amplifier outputs with the output latch. The sign-off uses
+   the default tolerance and the race is open.

@@ -29,6 +29,20 @@ def pins():
     return f"clk {address} {data} we c2 c1 c0 ref_we cal {out} margin_ok vdd vss"
 
 
+def timing_path():
+    """Timing control, sense-enable copy, row decoder and the 17 word-line drivers."""
+    lines = [
+        "xtiming   clk weq ref_weq a0q a0qb sae_b wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b we_en",
+        "+         wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl",
+        "xsae_copy wl_en wl_en_d vdd vss sae_copy",
+        "xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb "
+        + " ".join(f"rowb{r}" for r in range(ROWS)) + " vdd vss row_decoder",
+    ]
+    lines += [f"xwl{r:<6} rowb{r} wlg_b wl{r} vdd vss wl_driver" for r in range(ROWS)]
+    lines.append("xrwl      weq rwl_enb rwl vdd vss wl_driver")
+    return lines
+
+
 def netlist():
     lines = [
         "* " + "=" * 76,
@@ -45,21 +59,8 @@ def netlist():
     for name in registers:
         lines.append(f"xr_{name:<7} {name:<6} ck ckb {name}q {name}qb vdd vss input_reg")
 
+    lines += ["", "* timing, row decoder and word-line drivers"] + timing_path()
     lines += [
-        "",
-        "* timing",
-        "xtiming   clk weq ref_weq a0q a0qb sae_b wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b we_en",
-        "+         wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl",
-        "xsae_copy wl_en wl_en_d vdd vss sae_copy",
-        "",
-        "* row decoder and word-line drivers",
-        "xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb "
-        + " ".join(f"rowb{r}" for r in range(ROWS)) + " vdd vss row_decoder",
-    ]
-    for r in range(ROWS):
-        lines.append(f"xwl{r:<6} rowb{r} wlg_b wl{r} vdd vss wl_driver")
-    lines += [
-        "xrwl      weq rwl_enb rwl vdd vss wl_driver",
         "",
         "* array with reference column",
         "xarray    " + " ".join(f"bl{c} blb{c}" for c in range(2 * BITS))
@@ -107,19 +108,8 @@ def column():
     ]
     for name in [f"a{i}" for i in range(5)] + ["we", "c0", "c1", "c2", "ref_we"]:
         lines.append(f"xr_{name:<7} {name:<6} ck ckb {name}q {name}qb vdd vss input_reg")
+    lines += ["", "* timing, decoder and word-line drivers as in the core"] + timing_path()
     lines += [
-        "",
-        "* timing, decoder and word-line drivers as in the core",
-        "xtiming   clk weq ref_weq a0q a0qb sae_b wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b we_en",
-        "+         wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl",
-        "xsae_copy wl_en wl_en_d vdd vss sae_copy",
-        "xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb "
-        + " ".join(f"rowb{r}" for r in range(ROWS)) + " vdd vss row_decoder",
-    ]
-    for r in range(ROWS):
-        lines.append(f"xwl{r:<6} rowb{r} wlg_b wl{r} vdd vss wl_driver")
-    lines += [
-        "xrwl      weq rwl_enb rwl vdd vss wl_driver",
         "",
         "* data column pair, reference column",
     ]

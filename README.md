@@ -40,7 +40,90 @@ buffers.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic. No block is drawn yet, so no
+figure is from an extracted layout, and no model exists yet. The runs are
+named as follows.
+
+| run | command | date (UTC) |
+|-----|---------|------------|
+| S1 | `signoff run signoff/sram32x8.toml`, every bench at every corner, eight runs sharing eight cores | 2026-12-24 05:20 |
+| S2 | `signoff sim signoff/sram32x8.toml march --corner fs_cold`, the march at fs_cold alone, because it had not finished within the 30 minutes allowed in S1 | 2026-12-24 06:01 |
+| S3 | `make column-codes`, split against every forced code at tt, nominal devices | 2026-12-24 05:30 |
+| S4 | `signoff sim signoff/sram32x8.toml snm --corner sf_hot --samples 0`, nominal read SNM | 2026-12-24 06:06 |
+
+The rows of the specification are listed below with their worst figure.
+
+| row | limit | value | corner | source | run | status |
+|-----|-------|-------|--------|--------|-----|--------|
+| access_time | at most 5.0 ns | FS_ACCESS | WORST_ACCESS_CORNER | schematic | S1, S2 | met on the schematic; extracted core not drawn |
+| bitline_split | at least 120 mV | 234.7 mV | ff_hot, worst of 30 | schematic | S1 | met |
+| sa_offset_sigma | at most 15 mV | 5.18 mV | tt, 30 samples | schematic | S1 | met |
+| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic | S1 | met |
+| write_time | at most 1.0 ns | FS_WRITE | fs_cold | schematic | S2 | FS_WRITE_STATUS |
+| calibration_cycles | at most 16 | 7 | every corner | schematic | S1, S2 | FS_CAL_STATUS |
+| checkerboard | at least 32 words | 32 | every corner | schematic | S1, S2 | FS_WORDS_STATUS |
+| fixed_code | at least 32 words | 32 | tt | schematic | S1 | met |
+| read_energy | at most 4 pJ | 7.54 pJ | tt | schematic | S1 | missed, pending |
+| model_agreement | at most 15% | none | tt | | | model not built, pending |
+| logic_bench, logic_reset | 0 | none | | | | not built, pending |
+| logic_setup_slack, logic_hold_slack, logic_route | | none | | | | flow not built, pending |
+| standby_leakage (stretch) | at most 1 uA | 54.3 uA | ff_hot | schematic | S1 | missed |
+| access_time_typical (stretch) | at most 3.5 ns | 1.21 ns | tt | schematic | S1 | met on the schematic |
+
+The project's own rows check that the calibration decided and that the cell
+holds its budget. They are listed below.
+
+| row | bound | value | corner | run | status |
+|-----|-------|-------|--------|-----|--------|
+| calibration_search | search saw a pass and a fail | 0 at ff_hot and sf_hot, 1 at tt and ss_cold, FS_SEARCH at fs_cold | march | S1, S2 | missed, pending |
+| column_search | the same, every sample | 0 in 21 of 30 samples at ff_hot, 1 in every sample at tt and ss_cold | column | S1 | missed, pending |
+| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | S1 | met |
+
+The march gives the figures below at each corner (S1, and S2 for fs_cold).
+The calibrated code is 0 at every corner, with the code 1 trial passing at tt
+and ss_cold and no trial passing at ff_hot and sf_hot.
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|--------|----|---------|--------|--------|---------|
+| cal_cycles | 7 | 7 | 7 | 7 | FS_CYC |
+| code | 0 | 0 | 0 | 0 | FS_CODE |
+| trials_passed | 1 | 1 | 0 | 0 | FS_TP |
+| words_ok | 32 | 32 | 32 | 32 | FS_WORDS |
+| unique_ok (of 4) | 4 | 4 | 4 | 4 | FS_UNIQUE |
+| access_ns | 1.213 | 1.780 | 0.961 | 1.442 | FS_ACCESS |
+| write_ns | 0.224 | 0.313 | 0.197 | 0.271 | FS_WRITE |
+| read_pj | 7.54 | 5.79 | 10.97 | 6.18 | FS_PJ |
+| standby_ua | 0.213 | 0.063 | 54.3 | 1.72 | FS_STANDBY |
+
+The read SNM and the bitline split over their 30 mismatch samples (S1) are
+given below.
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|--------|----|---------|--------|--------|---------|
+| read SNM worst, mV | 340.8 | 349.5 | 285.0 | 236.4 | 371.8 |
+| read SNM mean, mV | 373.7 | 379.4 | 319.7 | 269.5 | 402.9 |
+| read SNM sigma, mV | 15.2 | 14.2 | 16.0 | 15.3 | 14.8 |
+| data split worst, mV | 306.3 | 298.0 | 234.7 | | |
+| data split mean, mV | 350.5 | 338.8 | 266.9 | | |
+| data split sigma, mV | 20.9 | 18.3 | 16.5 | | |
+
+The split against a forced code at tt (S3, nominal devices) shows where the
+calibration crosses. Codes 0 and 1 pass the margin read with a reference
+split of 351 and 358 mV, code 2 fails at 175 mV, and code 7 fails. The table
+is in `records/column_codes.rst`.
+
+Run times, measured as wall time with eight runs sharing eight cores in S1,
+are listed below. The march misses its run budget of 13 minutes on one core.
+
+| bench | corners and samples | wall time per run | budget per run |
+|-------|---------------------|-------------------|----------------|
+| march | 5 corners | 22 to 24 minutes; fs_cold over 30 (S1), FS_TIME alone (S2) | 13 minutes |
+| fixed | tt | 15 minutes | 12 minutes |
+| column | 3 corners x 30 | about 87 s | 30 s |
+| whole sign-off | | 42.5 minutes, 259 CPU-minutes | about 25 minutes, 165 CPU-minutes |
+
+The macro holds 2839 transistors, 2719 in `sram_core` and 120 in the controller's
+kit output buffers, under the limit of 3000.
 
 ## 3 Sign-off
 
