@@ -199,7 +199,9 @@ raised the cases below.
        ``search_mixed``, which is 1 only when the search saw a trial pass and
        a trial fail; the rows ``calibration_search`` and ``column_search``
        require it.
-     - march at every corner; column, 30 samples at three corners
+     - march at every corner; column, 30 samples at three corners. Both
+       rows are missed at ff_hot, and the march's also at sf_hot, where no
+       trial passes (listed)
    * - R2
      - A checkerboard makes every word 00 or FF, so a late upper predecoder
        that pulses row 0, or swapped data bits between controller and core,

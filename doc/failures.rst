@@ -53,8 +53,10 @@ fix. Figures are from the schematic at the corner named.
 
 2.5 Event-driven instances slow the whole transient
    One adc_bridge alone raised the time points of a 230 ns core run from
-   3380 to 5890, because every event forces a breakpoint. The march at tt
-   therefore takes about 20 minutes against its run budget of 13 minutes.
+   3380 to 5890. The march therefore took 22 to 24 minutes at tt, ss_cold,
+   ff_hot and sf_hot with eight runs sharing eight cores, and 27.8 minutes
+   at fs_cold alone, against its run budget of 13 minutes on one core. Its
+   time-out is 60 minutes, so that fs_cold finishes in the sign-off.
    A looser reltol (2e-3) with a 500 ps print step saved 28% but changed the
    fixed bench's result (section 3.2), so the default tolerance stays and the
    run-time miss is listed.
@@ -65,8 +67,10 @@ fix. Figures are from the schematic at the corner named.
 3.1 Margin amplifier threshold far above its static offset
    The margin amplifier's static offset is 85 to 105 mV, yet in the column at
    tt the reference split at which it first reads the known 0 lies between
-   188 mV (code 2, fails) and 344 mV (code 0, passes), so the calibration
-   ends on code 0 instead of in mid-range. A run at code 2 with every node
+   175 mV (code 2, fails) and 358 mV (code 1, passes), so the calibration
+   ends on code 0 instead of in mid-range. At ff_hot and sf_hot even code 1
+   fails, no trial passes, and the rows calibration_search and
+   column_search are missed there. A run at code 2 with every node
    saved shows why. The replica trips about 100 ps after RWL, so the data
    word line rises only about 100 ps before SAE and most of the split builds
    while SAE is rising. SAE couples the amplifier inputs up to about 2.0 V
@@ -89,3 +93,11 @@ fix. Figures are from the schematic at the corner named.
    tolerance points to a race in the read path, most likely the short
    overlap of the amplifier outputs with the output latch. The sign-off uses
    the default tolerance and the race is open.
+
+3.3 Read energy 7.5 pJ at tt
+   The march reads at 7.54 pJ a cycle at tt against 4 pJ. In the column at
+   tt and code 2 the word line falls about 350 ps after SAE, through sae_b, wl_en and
+   the word-line gate, and the reference bitline reaches 0 V in that time,
+   so every column of the selected row swings far beyond the split it
+   needs. SAE and its copy in sae_copy each charge about 175 fF every read.
+   No breakdown by block has been measured yet, and the row is listed.

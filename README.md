@@ -51,17 +51,20 @@ named as follows.
 | S3 | `make column-codes`, split against every forced code at tt, nominal devices | 2026-12-24 05:30 |
 | S4 | `signoff sim signoff/sram32x8.toml snm --corner sf_hot --samples 0`, nominal read SNM | 2026-12-24 06:06 |
 
-The rows of the specification are listed below with their worst figure.
+S1 ended in SIGNOFF FAIL, because the march at fs_cold had not finished within
+its 30-minute time-out. The time-out is now 60 minutes, and S2 gives that
+corner's figures. The rows of the specification are listed below with their
+worst figure.
 
 | row | limit | value | corner | source | run | status |
 |-----|-------|-------|--------|--------|-----|--------|
-| access_time | at most 5.0 ns | FS_ACCESS | WORST_ACCESS_CORNER | schematic | S1, S2 | met on the schematic; extracted core not drawn |
+| access_time | at most 5.0 ns | 1.780 ns | ss_cold | schematic | S1, S2 | met on the schematic; extracted core not drawn |
 | bitline_split | at least 120 mV | 234.7 mV | ff_hot, worst of 30 | schematic | S1 | met |
 | sa_offset_sigma | at most 15 mV | 5.18 mV | tt, 30 samples | schematic | S1 | met |
 | read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic | S1 | met |
-| write_time | at most 1.0 ns | FS_WRITE | fs_cold | schematic | S2 | FS_WRITE_STATUS |
-| calibration_cycles | at most 16 | 7 | every corner | schematic | S1, S2 | FS_CAL_STATUS |
-| checkerboard | at least 32 words | 32 | every corner | schematic | S1, S2 | FS_WORDS_STATUS |
+| write_time | at most 1.0 ns | 0.318 ns | fs_cold | schematic | S2 | met |
+| calibration_cycles | at most 16 | 7 | every corner | schematic | S1, S2 | met |
+| checkerboard | at least 32 words | 32 | every corner | schematic | S1, S2 | met |
 | fixed_code | at least 32 words | 32 | tt | schematic | S1 | met |
 | read_energy | at most 4 pJ | 7.54 pJ | tt | schematic | S1 | missed, pending |
 | model_agreement | at most 15% | none | tt | | | model not built, pending |
@@ -75,25 +78,25 @@ holds its budget. They are listed below.
 
 | row | bound | value | corner | run | status |
 |-----|-------|-------|--------|-----|--------|
-| calibration_search | search saw a pass and a fail | 0 at ff_hot and sf_hot, 1 at tt and ss_cold, FS_SEARCH at fs_cold | march | S1, S2 | missed, pending |
+| calibration_search | search saw a pass and a fail | 0 at ff_hot and sf_hot, 1 at tt, ss_cold and fs_cold | march | S1, S2 | missed, pending |
 | column_search | the same, every sample | 0 in 21 of 30 samples at ff_hot, 1 in every sample at tt and ss_cold | column | S1 | missed, pending |
-| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | S1 | met |
+| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | S1 values (the row was added after S1) | met |
 
 The march gives the figures below at each corner (S1, and S2 for fs_cold).
-The calibrated code is 0 at every corner, with the code 1 trial passing at tt
-and ss_cold and no trial passing at ff_hot and sf_hot.
+The calibrated code is 0 at every corner, with the code 1 trial passing at tt,
+ss_cold and fs_cold and no trial passing at ff_hot and sf_hot.
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |--------|----|---------|--------|--------|---------|
-| cal_cycles | 7 | 7 | 7 | 7 | FS_CYC |
-| code | 0 | 0 | 0 | 0 | FS_CODE |
-| trials_passed | 1 | 1 | 0 | 0 | FS_TP |
-| words_ok | 32 | 32 | 32 | 32 | FS_WORDS |
-| unique_ok (of 4) | 4 | 4 | 4 | 4 | FS_UNIQUE |
-| access_ns | 1.213 | 1.780 | 0.961 | 1.442 | FS_ACCESS |
-| write_ns | 0.224 | 0.313 | 0.197 | 0.271 | FS_WRITE |
-| read_pj | 7.54 | 5.79 | 10.97 | 6.18 | FS_PJ |
-| standby_ua | 0.213 | 0.063 | 54.3 | 1.72 | FS_STANDBY |
+| cal_cycles | 7 | 7 | 7 | 7 | 7 |
+| code | 0 | 0 | 0 | 0 | 0 |
+| trials_passed | 1 | 1 | 0 | 0 | 1 |
+| words_ok | 32 | 32 | 32 | 32 | 32 |
+| unique_ok (of 4) | 4 | 4 | 4 | 4 | 4 |
+| access_ns | 1.213 | 1.780 | 0.961 | 1.442 | 1.483 |
+| write_ns | 0.224 | 0.313 | 0.197 | 0.271 | 0.318 |
+| read_pj | 7.54 | 5.79 | 10.97 | 6.18 | 5.93 |
+| standby_ua | 0.213 | 0.063 | 54.3 | 1.72 | 0.143 |
 
 The read SNM and the bitline split over their 30 mismatch samples (S1) are
 given below.
@@ -117,7 +120,7 @@ are listed below. The march misses its run budget of 13 minutes on one core.
 
 | bench | corners and samples | wall time per run | budget per run |
 |-------|---------------------|-------------------|----------------|
-| march | 5 corners | 22 to 24 minutes; fs_cold over 30 (S1), FS_TIME alone (S2) | 13 minutes |
+| march | 5 corners | 22 to 24 minutes; fs_cold over 30 (S1), 27.8 minutes alone (S2) | 13 minutes |
 | fixed | tt | 15 minutes | 12 minutes |
 | column | 3 corners x 30 | about 87 s | 30 s |
 | whole sign-off | | 42.5 minutes, 259 CPU-minutes | about 25 minutes, 165 CPU-minutes |
@@ -154,7 +157,7 @@ The pins are listed below. Inputs are sampled at the rising edge of `clk`.
 |---------|--------------|
 | `make` | compiles `sram_cal`, types out the generated netlists and stimulus, and runs the march bench at tt with `signoff sim` |
 | `make test` | the build, the unit tests of the project's measurement scripts, then `signoff run` whole on each configuration in `signoff/`, printing each one's wall time |
-| `make column-codes` | the recorded sweep of the column at every forced code (outside CI) |
+| `make column-codes` | the recorded sweep of the column at every forced code, outside CI; its last figures are in `records/column_codes.rst` |
 | `.ci/run` | installs what the build uses, runs `make test` and prints `signoff/pending` |
 
 Circuits are in `spice/` (one leaf subcircuit a file) and `spice/levels/`
