@@ -8,7 +8,7 @@
 
 .subckt margin_sa sbl sblb sae sae_b cal out outb vdd vss
 
-* isolation, open while sae is high
+* isolation, off while sae is high
 * same as sense_amp
 xiso_a  a    sae   sbl  vdd sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.160 as=1.160 pd=8.58  ps=8.58
 xiso_b  ab   sae   sblb vdd sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.160 as=1.160 pd=8.58  ps=8.58

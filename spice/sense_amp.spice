@@ -13,8 +13,8 @@
 xld_a   vss  sbl   vss  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.76 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xld_b   vss  sblb  vss  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.76 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
-* isolation, open while sae is high
-* 1.0 um tracks the bitline well within its split time
+* isolation, off while sae is high
+* 4 um, so the latch nodes follow the inputs within a short split time
 xiso_a  a    sae   sbl  vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 xiso_b  ab   sae   sblb vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
