@@ -6,9 +6,6 @@ PYTHON   ?= python3
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-GENERATED := spice/levels/sram_core.spice spice/levels/array.spice \
-             benches/march_stimulus.spice benches/fixed_stimulus.spice
-
 .PHONY: all build rtl netlists unit test column-codes clean
 
 all: build

@@ -53,10 +53,11 @@ fix. Figures are from the schematic at the corner named.
 
 2.5 Event-driven instances slow the whole transient
    One adc_bridge alone raised the time points of a 230 ns core run from
-   3380 to 5890. The march therefore took 22 to 24 minutes at tt, ss_cold,
-   ff_hot and sf_hot with eight runs sharing eight cores, and 27.8 minutes
-   at fs_cold alone, against its run budget of 13 minutes on one core. Its
-   time-out is 60 minutes, so that fs_cold finishes in the sign-off.
+   3380 to 5890. The march therefore takes about 22 to 30 minutes a corner
+   with eight runs sharing eight cores, the longest at fs_cold, which takes
+   27.8 minutes even alone, against its run budget of 13 minutes on one
+   core. Its time-out is 60 minutes, so that fs_cold finishes in the
+   sign-off.
    A looser reltol (2e-3) with a 500 ps print step saved 28% but changed the
    fixed bench's result (section 3.2), so the default tolerance stays and the
    run-time miss is listed.
@@ -65,7 +66,8 @@ fix. Figures are from the schematic at the corner named.
 ===========
 
 3.1 Margin amplifier threshold far above its static offset
-   The margin amplifier's static offset is 85 to 105 mV, yet in the column at
+   The margin amplifier's static offset is 85 to 105 mV, taken with the
+   split settled before SAE as the offset bench applies it, yet in the column at
    tt the reference split at which it first reads the known 0 lies between
    175 mV (code 2, fails) and 358 mV (code 1, passes), so the calibration
    ends on code 0 instead of in mid-range. At ff_hot and sf_hot even code 1
