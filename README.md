@@ -46,8 +46,8 @@ named as follows.
 
 | run | command | date (UTC) |
 |-----|---------|------------|
-| C1 | `.ci/run` in a fresh clone of commit 6609116, that is `make test` and `signoff run signoff/sram32x8.toml` with every bench at every corner, eight runs sharing eight cores; verdict SIGNOFF OPEN | 2026-12-24 06:36 |
-| S1 | `signoff run signoff/sram32x8.toml` on the same circuit, where the march at fs_cold ran into its former 30-minute time-out; its other figures equal those of C1 | 2026-12-24 05:20 |
+| C2 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit d7a3656, that is `make test` and `signoff run signoff/sram32x8.toml` with every bench at every corner, eight runs sharing eight cores; verdict SIGNOFF OPEN | 2026-12-24 07:27 |
+| S1 | `signoff run signoff/sram32x8.toml` on the same circuit, where the march at fs_cold ran into its former 30-minute time-out; its other figures equal those of C2 | 2026-12-24 05:20 |
 | S2 | `signoff sim signoff/sram32x8.toml march --corner fs_cold`, the march at fs_cold alone, for its run time | 2026-12-24 06:01 |
 | S3 | `make column-codes`, split against every forced code at tt, nominal devices | 2026-12-24 05:30 |
 | S4 | `signoff sim signoff/sram32x8.toml snm --corner sf_hot --samples 0`, nominal read SNM | 2026-12-24 06:06 |
@@ -56,75 +56,75 @@ The rows of the specification are listed below with their worst figure.
 
 | row | limit | value | corner | source | run | status |
 |-----|-------|-------|--------|--------|-----|--------|
-| access_time | at most 5.0 ns | 1.780 ns | ss_cold | schematic | C1 | met on the schematic; extracted core not drawn |
-| bitline_split | at least 120 mV | 234.7 mV | ff_hot, worst of 30 | schematic | C1 | met |
-| sa_offset_sigma | at most 15 mV | 5.18 mV | tt, 30 samples | schematic | C1 | met |
-| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic | C1 | met |
-| write_time | at most 1.0 ns | 0.318 ns | fs_cold | schematic | C1 | met |
-| calibration_cycles | at most 16 | 7 | every corner | schematic | C1 | met |
-| checkerboard | at least 32 words | 32 | every corner | schematic | C1 | met |
-| fixed_code | at least 32 words | 32 | tt | schematic | C1 | met |
-| read_energy | at most 4 pJ | 7.54 pJ | tt | schematic | C1 | missed, pending |
+| access_time | at most 5.0 ns | 1.780 ns | ss_cold | schematic | C2 | met on the schematic; extracted core not drawn |
+| bitline_split | at least 120 mV | 234.7 mV | ff_hot, worst of 30 | schematic | C2 | met |
+| sa_offset_sigma | at most 15 mV | 5.18 mV | tt, 30 samples | schematic | C2 | met |
+| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic | C2 | met |
+| write_time | at most 1.0 ns | 0.318 ns | fs_cold | schematic | C2 | met |
+| calibration_cycles | at most 16 | 7 | every corner | schematic | C2 | met |
+| checkerboard | at least 32 words | 32 | every corner | schematic | C2 | met |
+| fixed_code | at least 32 words | 32 | tt | schematic | C2 | met |
+| read_energy | at most 4 pJ | 7.54 pJ | tt | schematic | C2 | missed, pending |
 | model_agreement | at most 15% | none | tt | | | model not built, pending |
 | logic_bench, logic_reset | 0 | none | | | | not built, pending |
 | logic_setup_slack, logic_hold_slack, logic_route | | none | | | | flow not built, pending |
-| standby_leakage (stretch) | at most 1 uA | 54.3 uA | ff_hot | schematic | C1 | missed |
-| access_time_typical (stretch) | at most 3.5 ns | 1.21 ns | tt | schematic | C1 | met on the schematic |
+| standby_leakage (stretch) | at most 1 uA | 54.3 uA | ff_hot | schematic | C2 | missed |
+| access_time_typical (stretch) | at most 3.5 ns | 1.21 ns | tt | schematic | C2 | met on the schematic |
 
 The project's own rows check that the calibration decided and that the cell
 holds its budget. They are listed below.
 
 | row | bound | value | corner | run | status |
 |-----|-------|-------|--------|-----|--------|
-| calibration_search | search saw a pass and a fail | 0 at ff_hot and sf_hot, 1 at tt, ss_cold and fs_cold | march | C1 | missed, pending |
-| column_search | the same, every sample | 0 in 21 of 30 samples at ff_hot, 1 in every sample at tt and ss_cold | column | C1 | missed, pending |
-| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C1 | met |
+| calibration_search | search saw a pass and a fail | 0 at ff_hot and sf_hot, 1 at tt, ss_cold and fs_cold | march | C2 | missed, pending |
+| column_search | the same, every sample | 0 in 21 of 30 samples at ff_hot, 1 in every sample at tt and ss_cold | column | C2 | missed, pending |
+| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C2 | met |
 
-The march gives the figures below at each corner (C1).
+The march gives the figures below at each corner.
 The calibrated code is 0 at every corner, with the code 1 trial passing at tt,
 ss_cold and fs_cold and no trial passing at ff_hot and sf_hot.
 
-| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|--------|----|---------|--------|--------|---------|
-| cal_cycles | 7 | 7 | 7 | 7 | 7 |
-| code | 0 | 0 | 0 | 0 | 0 |
-| trials_passed | 1 | 1 | 0 | 0 | 1 |
-| words_ok | 32 | 32 | 32 | 32 | 32 |
-| unique_ok (of 4) | 4 | 4 | 4 | 4 | 4 |
-| access_ns | 1.213 | 1.780 | 0.961 | 1.442 | 1.483 |
-| write_ns | 0.224 | 0.313 | 0.197 | 0.271 | 0.318 |
-| read_pj | 7.54 | 5.79 | 10.97 | 6.18 | 5.93 |
-| standby_ua | 0.213 | 0.063 | 54.3 | 1.72 | 0.143 |
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | run |
+|--------|----|---------|--------|--------|---------|-----|
+| cal_cycles | 7 | 7 | 7 | 7 | 7 | C2 |
+| code | 0 | 0 | 0 | 0 | 0 | C2 |
+| trials_passed | 1 | 1 | 0 | 0 | 1 | C2 |
+| words_ok | 32 | 32 | 32 | 32 | 32 | C2 |
+| unique_ok (of 4) | 4 | 4 | 4 | 4 | 4 | C2 |
+| access_ns | 1.213 | 1.780 | 0.961 | 1.442 | 1.483 | C2 |
+| write_ns | 0.224 | 0.313 | 0.197 | 0.271 | 0.318 | C2 |
+| read_pj | 7.54 | 5.79 | 10.97 | 6.18 | 5.93 | C2 |
+| standby_ua | 0.213 | 0.063 | 54.3 | 1.72 | 0.143 | C2 |
 
-The read SNM and the bitline split over their 30 mismatch samples (C1) are
-given below.
+The read SNM and the bitline split over their 30 mismatch samples are given
+below.
 
-| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
-|--------|----|---------|--------|--------|---------|
-| read SNM worst, mV | 340.8 | 349.5 | 285.0 | 236.4 | 371.8 |
-| read SNM mean, mV | 373.7 | 379.4 | 319.7 | 269.5 | 402.9 |
-| read SNM sigma, mV | 15.2 | 14.2 | 16.0 | 15.3 | 14.8 |
-| data split worst, mV | 306.3 | 298.0 | 234.7 | | |
-| data split mean, mV | 350.5 | 338.8 | 266.9 | | |
-| data split sigma, mV | 20.9 | 18.3 | 16.5 | | |
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | run |
+|--------|----|---------|--------|--------|---------|-----|
+| read SNM worst, mV | 340.8 | 349.5 | 285.0 | 236.4 | 371.8 | C2 |
+| read SNM mean, mV | 373.7 | 379.4 | 319.7 | 269.5 | 402.9 | C2 |
+| read SNM sigma, mV | 15.2 | 14.2 | 16.0 | 15.3 | 14.8 | C2 |
+| data split worst, mV | 306.3 | 298.0 | 234.7 | | | C2 |
+| data split mean, mV | 350.5 | 338.8 | 266.9 | | | C2 |
+| data split sigma, mV | 20.9 | 18.3 | 16.5 | | | C2 |
 
 The split against a forced code at tt (S3, nominal devices) shows where the
 calibration crosses. Codes 0 and 1 pass the margin read with a reference
 split of 351 and 358 mV, code 2 fails at 175 mV, and code 7 fails. The table
 is in `records/column_codes.rst`.
 
-Run times, measured as wall time in C1 with eight runs sharing eight cores,
-are listed below. The march misses its run budget of 13 minutes on one core,
-and at fs_cold it took 27.8 minutes even alone (S2).
+Run times, measured as wall time with eight runs sharing eight cores, are
+listed below. The march misses its run budget of 13 minutes on one core.
 
-| bench | corners and samples | wall time per run | budget per run |
-|-------|---------------------|-------------------|----------------|
-| march | 5 corners | 21.7 (sf_hot) to 30.4 minutes (fs_cold); 24.3 at tt | 13 minutes |
-| fixed | tt | 11 minutes | 12 minutes |
-| column | 3 corners x 30 | 80 to 90 s | 30 s |
-| whole sign-off | | 43.3 minutes, 266 CPU-minutes for all of `.ci/run` | about 25 minutes, 165 CPU-minutes |
+| bench | corners and samples | wall time per run | budget per run | run |
+|-------|---------------------|-------------------|----------------|-----|
+| march | 5 corners | 21.9 (sf_hot) to 29.8 minutes (fs_cold); 24.1 at tt | 13 minutes | C2 |
+| march | fs_cold alone | 27.8 minutes | 13 minutes | S2 |
+| fixed | tt | 9.0 minutes | 12 minutes | C2 |
+| column | 3 corners x 30 | 47 to 111 s | 30 s | C2 |
+| whole sign-off | | 40.7 minutes | about 25 minutes | C2 |
 
-The macro holds 2839 transistors, 2719 in `sram_core` and 120 in the controller's
+Counted from the netlists, the macro holds 2839 transistors, 2719 in `sram_core` and 120 in the controller's
 kit output buffers, under the limit of 3000.
 
 ## 3 Sign-off
