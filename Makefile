@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS  ?= build/records
 
 .PHONY: all build rtl netlists layout unit test column-codes energy-groups corner-crossings reset-near-edge power-up \
-        bit-swap clean
+        bit-swap bench-accuracy guard-directed clean
 
 all: build
 	signoff sim signoff/sram32x8.toml march --corner $(CORNER)
@@ -59,24 +59,24 @@ test: build unit
 
 # Split against every forced code at tt, nominal devices; recorded, not in CI
 column-codes: build
-	@mkdir -p build/records
+	@mkdir -p $(RECORDS)
 	@{ signoff sim records/column_codes.toml codes --samples 0 -j 2 \
-	      --out build/records/column_codes 2>&1; \
-	  echo $$? > build/records/column_codes.status; } | $(PYTHON) records/codes_table.py \
+	      --out $(RECORDS)/column_codes 2>&1; \
+	  echo $$? > $(RECORDS)/column_codes.status; } | $(PYTHON) records/codes_table.py \
 	  | tee records/column_codes.txt; \
-	status=$${PIPESTATUS[1]}; [ $$(cat build/records/column_codes.status) -eq 0 ] && [ $$status -eq 0 ]
+	status=$${PIPESTATUS[1]}; [ $$(cat $(RECORDS)/column_codes.status) -eq 0 ] && [ $$status -eq 0 ]
 
 # Shortest bench of each block at the crossings of the ranges; recorded, not in CI
 # The pipe through tee would hide a miss, so the exit status is kept in a file.
 corner-crossings: build
-	@mkdir -p build/records
+	@mkdir -p $(RECORDS)
 	@start=$$(date +%s); \
 	{ signoff sim records/corner_crossings.toml \
 	      precharge_restore replica_trip sae_delay sa_offset snm column \
-	      --samples 0 -j 2 --out build/records/corner_crossings 2>&1; \
-	  echo $$? > build/records/corner_crossings.status; \
+	      --samples 0 -j 2 --out $(RECORDS)/corner_crossings 2>&1; \
+	  echo $$? > $(RECORDS)/corner_crossings.status; \
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/corner_crossings.txt; \
-	exit $$(cat build/records/corner_crossings.status)
+	exit $$(cat $(RECORDS)/corner_crossings.status)
 
 # Reset 1.0, 0.5 and 0 ns ahead of a write edge, then recalibration; recorded, not in CI
 reset-near-edge: build
@@ -118,6 +118,29 @@ energy-groups: build
 	@{ signoff sim records/energy_groups.toml groups --corner tt --out $(RECORDS)/energy_groups 2>&1; \
 	  echo $$? > $(RECORDS)/energy_groups.status; } | tee records/energy_groups.txt; \
 	exit $$(cat $(RECORDS)/energy_groups.status)
+
+# Crossing trimmed onto the margin threshold, then one guard step: five corners
+# with nominal devices and 30 samples at tt; recorded, not in CI
+guard-directed: build
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); \
+	{ signoff sim records/guard_directed.toml guard --samples 0 -j 5 \
+	      --out $(RECORDS)/guard_directed 2>&1; nominal=$$?; \
+	  signoff sim records/guard_directed.toml guard --corner tt --samples 30 -j 6 \
+	      --out $(RECORDS)/guard_directed_samples 2>&1; samples=$$?; \
+	  echo $$(( nominal || samples )) > $(RECORDS)/guard_directed.status; \
+	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/guard_directed.txt; \
+	exit $$(cat $(RECORDS)/guard_directed.status)
+
+# March, fixed and column at a halved step and a looser tolerance; recorded, not in CI
+# ONLY=variant reruns one variant and reads the others from their last logs.
+bench-accuracy: build
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); \
+	{ $(PYTHON) records/accuracy.py --out $(RECORDS)/accuracy $(if $(ONLY),--only $(ONLY)) 2>&1; \
+	  echo $$? > $(RECORDS)/accuracy.status; \
+	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/accuracy.txt; \
+	exit $$(cat $(RECORDS)/accuracy.status)
 
 clean:
 	rm -rf build

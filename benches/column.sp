@@ -96,7 +96,6 @@ cw0  q 0 15f
 
 .control
 set num_threads=1
-set xtrtol=7
 set filetype=binary
 run
 write column.raw

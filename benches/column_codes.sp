@@ -38,7 +38,6 @@ cw0  q 0 15f
 
 .control
 set num_threads=1
-set xtrtol=7
 run
 let half = v(vdd)[0] / 2
 meas tran tsae when v(xcol.sae)=$&half rise=2

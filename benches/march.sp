@@ -51,7 +51,6 @@ cw7 q7 0 15f
 
 .control
 set num_threads=1
-set xtrtol=7
 set filetype=binary
 run
 write march.raw

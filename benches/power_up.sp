@@ -49,7 +49,6 @@ cw7 q7 0 15f
 
 .control
 set num_threads=1
-set xtrtol=7
 set filetype=binary
 run
 write power_up.raw

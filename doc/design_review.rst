@@ -38,8 +38,8 @@ results table of the README; "none yet" means no run covers it so far.
      - Weak ``ref_cell``, margin amplifier of four times the input area,
        doubling replica map (1, 1, 1, 1, 2, 4, 8, 16 cells).
      - ``bitline_split`` row, column bench, 30 samples at tt, ss_cold, ff_hot;
-       the directed run with the crossing trimmed to the threshold is not run
-       yet
+       ``make guard-directed`` trims the crossing onto the margin threshold at
+       five corners and prints the split one guard step then gives
    * - DR3
      - The reference bitline lacked the mux and amplifier loads of a data
        bitline, so the data split was 0.75 to 0.8 of the reference split.
@@ -256,8 +256,11 @@ kept with its fix and the run that now covers it.
      - Figures moved with the solver: 175 mV at a 100 ps maximum step
        against 148 mV at 5 ps; the fixed bench read 29 of 32 at reltol 2e-3.
      - moderate
-     - Every deck with an XSPICE device sets ``xtrtol=7``.
-     - none yet: the recorded run at two steps and two tolerances is listed
+     - The first fix, ``xtrtol=7`` in every deck with an XSPICE device,
+       misread the revised read path's short word-line window (design
+       failure 2.7). Every configuration now sets trtol 1.
+     - ``make bench-accuracy`` (march, fixed and column at tt, at half the
+       step cap and at reltol 2e-3, within 5% and equal words)
    * - FC5
      - A dead margin amplifier or failed reference write looked exactly like
        the listed miss "no trial passed".

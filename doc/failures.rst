@@ -58,10 +58,12 @@ cell is said to be extracted.
    with eight runs sharing eight cores. On the present read path it takes
    14 to 16 minutes a corner in the same setting, and 16.0 minutes at tt
    alone on a machine shared with other runs, against its budget of 13
-   minutes on one core. Its time-out is 60 minutes.
+   minutes on one core. Its time-out is 90 minutes since the
+   solver tolerance of section 2.7.
    A looser reltol (2e-3) with a 500 ps print step saved 28% in the first
    cut but changed the fixed bench's result (section 3.2), so the default
    tolerance stays and the run-time miss is listed.
+
 2.6 Offset search window against the planted skew
    The offset bench reports the split at the mux outputs when SAE crosses
    vdd/2, but the split keeps growing through the mux for some tens of
@@ -72,6 +74,22 @@ cell is said to be extracted.
    -20 mV. At 110 ps the test passes, with 0.01 mV to spare on the negative
    side, and the search still reaches +79 mV, more than ten sigma of the
    amplifier. The bench keeps that window, and the dependence is listed.
+
+2.7 Column split read with trtol 7
+   The first cut set ``xtrtol=7`` in every deck with an XSPICE device, which
+   restores trtol 7 for the whole circuit (design review FC4). On the
+   revised read path the data word line is open for only 100 to 200 ps
+   before the cut, and with trtol 7 and a 100 ps step cap the solver stepped
+   across that window. One column read at tt, code 6 with the replica
+   bitline trimmed, gave 108 mV of reference split at a 100 ps cap, 157 mV
+   at 50 ps, 154 mV at 20 ps, 164 mV at 10 ps and 163 mV at 5 ps. With
+   trtol 1 it read 164 mV at the 100 ps cap. In the column bench at tt,
+   reltol 2e-3 ended the calibration on code 6 with no failing trial where
+   reltol 1e-3 ended on code 4. Every configuration now sets trtol 1, which
+   is also what ngspice gives XSPICE decks by itself, and no deck sets
+   xtrtol. Runs take about 1.5 times longer. ``make bench-accuracy``
+   records the march, fixed and column benches at half the step cap and at
+   reltol 2e-3.
 
 3 Read path
 ===========
