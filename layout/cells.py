@@ -753,9 +753,9 @@ IMPLANT_CLEAR = 0.15          # implant edge to the nearest diffusion
 
 # width, length and fingers of each device, as in spice/sense_amp.spice
 SENSE_SIZE = {
-    "input":     (3.00, 0.25, 2),   # xin_a, xin_b
-    "dummy":     (0.50, 0.50, 1),   # xdm_a, xdm_b
-    "latch_n":   (2.00, 0.18, 2),   # xln_a, xln_b
+    "input":     (3.00, 0.50, 2),   # xin_a, xin_b
+    "dummy":     (0.50, 0.30, 1),   # xdm_a, xdm_b
+    "latch_n":   (3.00, 0.30, 2),   # xln_a, xln_b
     "latch_p":   (1.50, 0.18, 2),   # xlp_a, xlp_b
     "precharge": (0.42, 0.15, 1),   # xpc_a, xpc_b, xpc_da, xpc_db
     "tail_on":   (3.00, 0.15, 2),   # xon
@@ -826,10 +826,11 @@ def draw_sense_amp(library):
     width = 2 * (edge + TAP_INSET)
     centre = snap(width / 2)
 
-    # Input pair, drains at the unshared ends of two islands. The da drains
-    # stand under the latch da columns where the gate is short enough.
+    # Input pair, drains at the unshared ends of two islands. Each island
+    # is centred between the latch da and db columns above it, so that the
+    # da and db drains reach their columns by equal jogs.
     in_step = slot_pitch(in_l)
-    in_first = max(ISLAND_STEP / 2, latch_x[-1] - 2 * in_step)
+    in_first = max(ISLAND_STEP / 2, (latch_x[-1] + latch_x[-3]) / 2 - in_step)
     in_x = [in_first + index * in_step for index in range(3)]          # db, tail, da
     in_gate_x = [(in_x[0] + in_x[1]) / 2, (in_x[1] + in_x[2]) / 2]     # sblb, sbl
 
@@ -923,7 +924,7 @@ def draw_sense_amp(library):
     in_y1 = in_y0 + in_w
     db_y = in_y1 + DB_RISE
     da_y = db_y + TRACK_STEP
-    n_y0 = db_y + ROW_CLEAR
+    n_y0 = da_y + ROW_CLEAR
     n_y1 = n_y0 + ln_w
     gap_pad = n_y1 + PAD_RISE
     a_y = gap_pad
@@ -1012,16 +1013,22 @@ def draw_sense_amp(library):
         li_column(side * rail_x, ptap_mid, outn_mid)
         gate(side * (dummy_x0 + latch_l / 2), latch_l, n_y0 - ENDCAP, n_y1)
 
-    # da and db to the input drains, both bars below the latch row
+    # da and db to the input drains
     for side in (-1, 1):
-        li_column(side * latch_x[-1], n_mid, db_y)
-        li_column(side * in_x[2], in_mid, db_y)
-        li_bar(db_y, side * latch_x[-1], side * in_x[2])
+        li_column(side * latch_x[-1], n_mid, da_y)
+        li_column(side * in_x[2], in_mid, da_y)
+        li_bar(da_y, side * latch_x[-1], side * in_x[2])
         tap(side * latch_x[-1], da_y)
         li_column(side * latch_x[-3], n_mid, db_y)
         li_column(side * in_x[0], in_mid, db_y)
-    li_bar(db_y, latch_x[2], -latch_x[2])
-    track(da_y, -latch_x[-1], latch_x[-1])
+        li_bar(db_y, side * latch_x[-3], side * in_x[0])
+        tap(side * latch_x[-3], db_y)
+
+    # Both joins run below the latch row over the full width, so that each
+    # crosses the other's two columns and neither passes over a or ab.
+    join_x = latch_x[-1] + CUT / 2
+    track(da_y, -join_x, join_x)
+    track(db_y, -join_x, join_x)
 
     # ------------------------------------------------------------------
     # Latch P, outputs P and the shared gates
@@ -1100,10 +1107,13 @@ def draw_sense_amp(library):
     # Long risers: mid, the xon gate supply, da, db and the upper vss tap
     # ------------------------------------------------------------------
 
+    # mid goes up the left edge, as the xon gate supply does on the right,
+    # because over the core it would couple to one internal node alone
     stack(mid_x, en_mid)
     stack(0, t_mid)
-    riser(mid_x, t_mid, en_mid)
-    box("met2", mid_x, t_mid - M2_WIDTH / 2, 0, t_mid + M2_WIDTH / 2)
+    riser(-vdd_x, t_mid, en_mid)
+    box("met2", -vdd_x, t_mid - M2_WIDTH / 2, 0, t_mid + M2_WIDTH / 2)
+    box("met2", -vdd_x, en_mid - M2_WIDTH / 2, mid_x, en_mid + M2_WIDTH / 2)
 
     stack(vdd_x, ntap_mid, on_li=False)
     stack(on_pad_x, on_bar)
@@ -1111,11 +1121,13 @@ def draw_sense_amp(library):
     box("met2", on_pad_x, on_bar - VIA_CUT / 2 - VIA_M2_END,
         vdd_x + M2_WIDTH / 2, on_bar + VIA_CUT / 2 + VIA_M2_END)
 
-    stack(da_x, da_y, on_li=False)
-    stack(db_x, db_y)
-    for x, y in ((da_x, da_y), (db_x, db_y)):
-        riser(x, y, pc_mid)
-        stack(x, pc_mid)
+    # The da and db risers stand over their own latch columns, and so over
+    # a vdd column of the P row each, then step across to the precharge.
+    for x_column, y, x_drain in ((latch_x[-1], da_y, da_x), (latch_x[-3], db_y, db_x)):
+        stack(x_column, y, on_li=False)
+        riser(x_column, y, pc_mid)
+        box("met2", x_drain, pc_mid - M2_WIDTH / 2, x_column, pc_mid + M2_WIDTH / 2)
+        stack(x_drain, pc_mid)
 
     stack(vss_x, ptap_mid, on_li=False)
     stack(vss_x, tap_mid["ptap_top"], on_li=False)

@@ -8,24 +8,26 @@
 .subckt sense_amp sbl sblb sae out outb vdd vss
 
 * input pair
-* Wide and short: the gain over the latch pair keeps the schematic's offset
-* sigma near 6 mV, and the small gate area keeps the tail charge low. The
-* drawn cell, with two fingers a device, gives far more (listed).
-xin_a  da   sbl   tail vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.25 ad=0.870  as=0.870  pd=6.58 ps=6.58
-xin_b  db   sblb  tail vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.25 ad=0.870  as=0.870  pd=6.58 ps=6.58
+* L=0.5 keeps the pair's own share of the offset near 5 mV. Each device is
+* drawn as two 1.5 um fingers.
+xin_a  da   sbl   tail vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.5  ad=0.870  as=0.870  pd=6.58 ps=6.58
+xin_b  db   sblb  tail vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.5  ad=0.870  as=0.870  pd=6.58 ps=6.58
 
 * dummy gates
 * They bring each input up to margin_sa's input while the bitlines split
 * (4.6 fF each with sae low, the tail floating).
 * Source and drain sit on vss, because on the tail they would kick the
 * inputs down as it falls.
-xdm_a  vss  sbl   vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
-xdm_b  vss  sblb  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58 ps=1.58
+xdm_a  vss  sbl   vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  ad=0.145  as=0.145  pd=1.58 ps=1.58
+xdm_b  vss  sblb  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * latch
-* L=0.18 keeps their share of the offset small at little cost in speed
-xln_a  a    ab    da   vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.18 ad=0.580  as=0.580  pd=4.58 ps=4.58
-xln_b  ab   a     db   vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.18 ad=0.580  as=0.580  pd=4.58 ps=4.58
+* The N pair's mismatch reaches the input almost undivided (0.9 of a gate
+* offset), because the input pair has little time to build a split on da
+* and db before the latch turns on. Its area is sized for the offset for
+* that reason. The P pair's share is below 0.03 and stays small.
+xln_a  a    ab    da   vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.3  ad=0.870  as=0.870  pd=6.58 ps=6.58
+xln_b  ab   a     db   vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.3  ad=0.870  as=0.870  pd=6.58 ps=6.58
 xlp_a  a    ab    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.18 ad=0.435  as=0.435  pd=3.58 ps=3.58
 xlp_b  ab   a     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.18 ad=0.435  as=0.435  pd=3.58 ps=3.58
 
