@@ -2,7 +2,7 @@
 * timing_ctl.spice : clock tree, word-line enables, precharge and write enables
 * ============================================================================
 
-.subckt timing_ctl clk we_q ref_we_q a0_q a0_qb wl_en_d ck ckb pch_b wl_en
+.subckt timing_ctl clk we_q ref_we_q a0_q wl_en_d ck ckb pch_b wl_en
 + rwl_enb wlg_b wr wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss
 
 * ----------------------------------------------------------------------------
@@ -126,7 +126,7 @@ xp_p   pch_b    late_b   vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  
 * drivers release last.
 
 * inverted register outputs
-* we_qb feeds both column selects
+* we_qb feeds wsel0, ref_qb the enables and wsel1
 xw_wn  we_qb    we_q     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xw_wp  we_qb    we_q     vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xw_rn  ref_qb   ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -174,12 +174,19 @@ xs0_n1 wsel0    we_qb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145 
 xs0_n2 wsel0    ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
 xs0_n3 wsel0    a0_q     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
 
-* wsel1 = we_q./ref_we_q.a0_q
-xs1_p1 s11      we_qb    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.87   pd=3.29  ps=6.58
-xs1_p2 s12      ref_we_q s11 vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.435  as=0.435  pd=3.29  ps=3.29
-xs1_p3 wsel1    a0_qb    s12 vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.435  pd=6.58  ps=3.29
-xs1_n1 wsel1    we_qb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xs1_n2 wsel1    ref_we_q vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
-xs1_n3 wsel1    a0_qb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+* wsel1 = we_q./ref_we_q.a0_q, NAND and inverter
+* Taken from a0_q, not a0_qb. Both carry the read pass gates of eight muxes,
+* and a select that waited for a0_qb rose with the word line, so the
+* selected cell discharged the bitline that should stay high.
+* The P devices sit at L=0.2, where an off device leaks about 1 nA at ff_hot
+* against 0.5 uA at L=0.15.
+xs1_n1 ws1b     a0_q     s11 vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.145  pd=2.58  ps=1.29
+xs1_n2 s11      we_q     s12 vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.145  pd=1.29  ps=1.29
+xs1_n3 s12      ref_qb   vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xs1_p1 ws1b     a0_q     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xs1_p2 ws1b     we_q     vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xs1_p3 ws1b     ref_qb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+xs1_in wsel1    ws1b     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xs1_ip wsel1    ws1b     vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.2  ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 .ends timing_ctl

@@ -35,7 +35,7 @@ def pins():
 def timing_path():
     """Timing control, sense-enable copy, row decoder and the 17 word-line drivers."""
     lines = [
-        "xtiming   clk weq ref_weq a0q a0qb wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b wr",
+        "xtiming   clk weq ref_weq a0q wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b wr",
         "+         wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl",
         "xsae_copy wl_en wl_en_d vdd vss sae_copy",
         "xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb "
