@@ -13,8 +13,8 @@ xr_bl1  sbl  rsel1_b bl1  vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.870 as=0
 xr_blb1 sblb rsel1_b blb1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
 
 * write pass
-* 1.0 um in series with write_driver flips a cell about 0.1 ns after the
-* word line at fs_cold, even when we_en rises with the word line.
+* 1.0 um in series with write_driver flips a cell about 0.27 ns after the
+* word line at fs_cold. The select must be up before we_en rises.
 xw_bl0  bl0  wsel0 wbl  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xw_blb0 blb0 wsel0 wblb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xw_bl1  bl1  wsel1 wbl  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
