@@ -60,7 +60,7 @@ test: build unit
 # Split against every forced code at tt, nominal devices; recorded, not in CI
 column-codes: build
 	@mkdir -p $(RECORDS)
-	@{ signoff sim records/column_codes.toml codes --samples 0 -j 2 \
+	@{ signoff sim records/column_codes.toml codes --samples 0 -j 4 \
 	      --out $(RECORDS)/column_codes 2>&1; \
 	  echo $$? > $(RECORDS)/column_codes.status; } | $(PYTHON) records/codes_table.py \
 	  | tee records/column_codes.txt; \
