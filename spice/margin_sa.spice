@@ -19,9 +19,13 @@ xin_s  da   sbl   tail vss sky130_fd_pr__nfet_01v8     w=0.75 l=1.0  ad=0.2175 a
 xin_b  db   sblb  tail vss sky130_fd_pr__nfet_01v8     w=3.0  l=1.0  ad=0.870  as=0.870  pd=6.58 ps=6.58
 
 * latch
-* same as sense_amp
-xln_a  a    ab    da   vss sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.580  as=0.580  pd=4.58 ps=4.58
-xln_b  ab   a     db   vss sky130_fd_pr__nfet_01v8     w=2.0  l=0.18 ad=0.580  as=0.580  pd=4.58 ps=4.58
+* The latch NMOS stand in series with the input pair, so their threshold
+* mismatch reaches the input almost undivided (0.8 to 0.9 of an input
+* device's). Three times sense_amp's width cuts their share of the spread.
+* Longer channels were tried and left the decision unresolved 0.6 ns after
+* sae at ss_cold.
+xln_a  a    ab    da   vss sky130_fd_pr__nfet_01v8     w=6.0  l=0.18 ad=1.740  as=1.740  pd=12.58 ps=12.58
+xln_b  ab   a     db   vss sky130_fd_pr__nfet_01v8     w=6.0  l=0.18 ad=1.740  as=1.740  pd=12.58 ps=12.58
 xlp_a  a    ab    vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.18 ad=0.435  as=0.435  pd=3.58 ps=3.58
 xlp_b  ab   a     vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.18 ad=0.435  as=0.435  pd=3.58 ps=3.58
 
