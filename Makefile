@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS  ?= build/records
 
 .PHONY: all build rtl netlists layout unit test column-codes energy-groups corner-crossings reset-near-edge power-up \
-        bit-swap bench-accuracy guard-directed clean
+        bit-swap bench-accuracy guard-directed write-path clean
 
 all: build
 	signoff sim signoff/sram32x8.toml march --corner $(CORNER)
@@ -131,6 +131,16 @@ guard-directed: build
 	  echo $$(( nominal || samples )) > $(RECORDS)/guard_directed.status; \
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/guard_directed.txt; \
 	exit $$(cat $(RECORDS)/guard_directed.status)
+
+# Word-line rise to cell flip of one column at five corners; recorded, not in CI
+write-path: build
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); \
+	{ signoff sim records/write_path.toml write_path --samples 0 -j 3 \
+	      --out $(RECORDS)/write_path 2>&1; \
+	  echo $$? > $(RECORDS)/write_path.status; \
+	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/write_path.txt; \
+	exit $$(cat $(RECORDS)/write_path.status)
 
 # March, fixed and column at a halved step and a looser tolerance; recorded, not in CI
 # ONLY=variant reruns one variant and reads the others from their last logs.
