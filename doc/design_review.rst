@@ -332,4 +332,6 @@ below.
        reference amplifier inputs load their bitlines alike (4.6 fF each at
        tt with SAE low, from a charge measurement on each input).
      - column bench prints ``split_mv`` and ``ref_split_mv`` at the same
-       code
+       code; the match holds between schematics only, because the drawn
+       data amplifier's input wiring adds about 2 fF (6.6 fF extracted,
+       listed)

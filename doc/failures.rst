@@ -74,6 +74,11 @@ cell is said to be extracted.
    -20 mV. At 110 ps the test passes, with 0.01 mV to spare on the negative
    side, and the search still reaches +79 mV, more than ten sigma of the
    amplifier. The bench keeps that window, and the dependence is listed.
+   After the resize of section 4.3 the planted 20 mV moves the result by
+   18.9998 mV with ten halvings and by 18.5 to 18.7 mV with fourteen, so
+   this is a gain of about 0.93 and not the search's resolution. Ending
+   the word lines 100 ps earlier changed nothing. The test is kept as a
+   listed miss.
 
 2.7 Column split read with trtol 7
    The first cut set ``xtrtol=7`` in every deck with an XSPICE device, which
@@ -122,8 +127,11 @@ cell is said to be extracted.
    with dout not updated at the reads of addresses 0, 8 and 24, while the
    default tolerance reads all 32. A result that moves with the solver's
    tolerance points to a race in the read path, most likely the short
-   overlap of the amplifier outputs with the output latch. The sign-off uses
-   the default tolerance and the race is open.
+   overlap of the amplifier outputs with the output latch. The revised read
+   path removed that window: dout_latch is a set/reset latch driven straight
+   by the amplifier outputs, which stay low until the latch decides, so no
+   timed close can overlap them. At reltol 2e-3 and a 500 ps step cap the
+   fixed bench now reads all 32 words (``make bench-accuracy``).
 
 3.3 Read energy 7.5 pJ at tt
    The march reads at 7.54 pJ a cycle at tt against 4 pJ. In the column at
@@ -152,6 +160,8 @@ cell is said to be extracted.
    six samples lay within 3 mV of the 3.0/0.5 um figures, it saves 25 fJ
    per amplifier and read, and it cuts the schematic resolve time from 159
    to 132 ps (120 mV split, tt, one amplifier on floating 30 fF bitlines).
+   Over 10 samples the schematic with the short pair later gave 10.9 mV, so
+   six samples had not shown its cost (section 4.3).
 
 3.6 Margin amplifier threshold over the corners
    The in-column threshold must lie within 80 to 110 mV at every corner
@@ -162,7 +172,17 @@ cell is said to be extracted.
    side gives 96 mV at tt but 75 mV at ss_cold, 124 mV at ff_hot, 94 mV at
    sf_hot and 86 mV at fs_cold. The step grows with supply (94 mV at sf_hot
    1.62 V against 124 mV at ff_hot 1.98 V), which a threshold-voltage step
-   alone does not explain. The row is listed with these figures.
+   alone does not explain. The step follows the firing current. At equal
+   current the gate voltages of the low-threshold and standard 3/1 um
+   devices differ by 104 to 116 mV below 30 uA at every corner, but by 137
+   to 158 mV at 100 uA near triode, where the input pair works while the
+   latch fires. Ten further scratch variants of the tail, the cal device
+   and the latch were tried. A current-limited tail (2.0/1.0 um cal device)
+   gave 132 mV at both ss_cold and ff_hot, but left the latch undecided
+   0.6 ns after SAE at ss_cold, so the search ended on an undecided read.
+   With the 6.0 um latch NMOS of section 3.11 the threshold is 94.1 mV at
+   tt, 70.6 at ss_cold, 123.5 at ff_hot, 97.3 at sf_hot and 86.8 at
+   fs_cold, and the row is listed with these figures.
 
 3.7 Code sweep read the margin result after it was cleared
    The recorded code sweep read margin_ok 4 ns after the falling clock
@@ -202,6 +222,27 @@ cell is said to be extracted.
    0.84 ns at tt. The first cut wrote in 0.22 ns at tt and 0.32 ns at
    fs_cold. The slowdown came with this read path, and its cause is not
    traced yet, so the row is listed.
+
+3.11 Margin amplifier spread set by its latch NMOS
+   The threshold sigma was 8.4 mV over 30 samples at tt against 4 mV. A
+   2 mV gate offset forced onto one device at a time showed that the
+   2.0/0.18 um latch NMOS, each with about 9.5 mV of threshold sigma, reach
+   the input at 0.8 of an input device's weight and gave about 7.5 mV each.
+   The input pair gives 3.8 mV and the precharge devices on da and db about
+   0.9 mV each. Latch NMOS of 6.0/0.18 um bring the sigma to 5.8 mV. Longer
+   latch channels left the decision unresolved at ss_cold. A smaller
+   spread needs a larger input pair, which would break the 4.6 fF input
+   match unless every data amplifier's dummy gates grow with it (about
+   9 fF each for a pair of 2.7 mV), so the row is listed.
+
+3.12 Column search misses at ss_cold
+   In a column run at trtol 7 (section 2.7), samples 11 and 24 at ss_cold
+   passed code 7 with 104 and 135 mV of reference split, which the margin
+   amplifier read correctly, and ended on code 6. Over 30 samples the
+   decisions agreed with an in-column threshold of 84 to 91 mV, while the
+   reference split at the code-6 trial ranged from 1 to 263 mV. A spread
+   that wide under mismatch points at the data word line opening against
+   SAE, which would make the copy error two-signed. The row is listed.
 
 4 Layout
 ========
