@@ -50,12 +50,18 @@ model exists yet. The runs are named as follows.
 | run | command | date (UTC) |
 |-----|---------|------------|
 | C5 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit 6be8d0f, that is `make test` with `signoff run` on every configuration; verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8 | 2026-12-24 20:44 |
-| K1 | `make column-codes`, forced codes at five corners, nominal devices | 2026-12-24 18:53 |
+| K2 | `make column-codes` on commit 6372ea3, forced codes at five corners, nominal devices | 2026-12-24 23:20 |
+| R1 | `make bench-accuracy` on commit 6372ea3, march, fixed and column at tt at half the step cap and at reltol 2e-3 | 2026-12-24 23:47 |
+| W1 | `make write-path` on commit a1820ff with the configuration and target that commit 0812592 adds, write time of one column at five corners | 2026-12-24 23:50 |
+| G1 | `make guard-directed` on commit 0812592, crossing trimmed onto the margin threshold at five corners and over 30 samples at tt | 2026-12-25 00:16 |
 | E1 | `make energy-groups`, one supply per block group at tt | 2026-12-24 18:53 |
 | X1 | `make corner-crossings`, block benches at the crossings of the ranges | 2026-12-24 19:14 |
 | B1 | `make bit-swap`, march at tt with two data bits swapped in a copy | 2026-12-24 19:06 |
 | P1 | `make power-up`, 1 us supply ramp, no initial conditions, two samples | 2026-12-24 19:05 |
 | N1 | `make reset-near-edge` at tt, started at 17:02 on a tree before commit 8178b81, with every cell from its schematic and an earlier sense amplifier (3.0/0.5 um input pair); its reset advance was then named lead | 2026-12-24 17:48 |
+
+E1, X1, B1, P1 and N1 ran on earlier trees at trtol 7, before the sense
+amplifier's resize and the new column-1 write select, and were not rerun.
 
 The rows of the specification are listed below with their worst figure.
 
@@ -120,14 +126,31 @@ calibrated code (C5, extracted cells).
 | reference split worst, mV | 326.4 | 264.0 | 420.2 |
 | calibrated codes | 3 (1), 4 (26), 5 (3) | 4 (18), 5 (10), 6 (2) | 3 (7), 4 (23) |
 
-The forced code sweep (K1) shows where the calibration crosses. At tt the
-data split is 882, 652, 306, 83 and 0 mV at codes 3 to 7 (1, 2, 4, 8 and 16
-replica cells), the reference split 820, 512, 230, 67 and 1 mV, and codes 0
-to 5 pass the margin read. The ratio between adjacent codes is at least 2.1
-from code 4 up at tt, ss_cold and ff_hot. At fs_cold it is 1.16 to 1.87 and
-code 7 passes the margin read, so the copy of the cut path does not track
-there (listed). At sf_hot code 5 already fails. Code 0 gives at least
-618 mV of data split at every corner.
+The forced code sweep (K2) shows where the calibration crosses. At tt the
+data split is 876, 668, 362, 121 and 12 mV at codes 3 to 7 (1, 2, 4, 8 and
+16 replica cells), the reference split 838, 550, 279, 91 and 10 mV, and
+codes 0 to 5 pass the margin read. Code 7 fails the margin read at every
+corner, and code 0 gives at least 615 mV of data split. The reference split
+ratio across the crossing is 3.1 at tt, 8.8 at ss_cold, 4.3 at ff_hot, 5.3
+at sf_hot and 2.7 at fs_cold. At fs_cold the two steps below the crossing
+have ratios of 1.89 and 1.62, so sae_copy does not track the cut path there
+(listed).
+
+With the crossing code's split trimmed by a kit MIM capacitor on RBL until
+it just passes (G1), the margin amplifier's in-column threshold with nominal
+devices is 111 mV at tt, 88 mV at ss_cold, 137 mV at ff_hot, 112 mV at
+sf_hot and 96 mV at fs_cold, 9 to 17 mV above the offset bench's figure, and
+over 30 samples at tt it spans 103 to 124 mV with a sigma of 5.3 mV. One
+guard step from that crossing gives 283 to 452 mV of data split with nominal
+devices and at least 298 mV over the 30 samples at tt.
+
+At half the step cap and at reltol 2e-3 (R1) every figure of the march,
+fixed and column benches at tt holds within 1.8%, with equal codes and word
+counts, except the standby current at tt (0.13 uA), which moves by 7% and
+26% (listed). At reltol 2e-3 and a 500 ps step cap the fixed bench reads all
+32 words. The write-path bench (W1) writes in 0.20 ns at tt, 0.27 ns at
+ss_cold, 0.17 ns at ff_hot, 0.24 ns at sf_hot and 0.28 ns at fs_cold, against
+the write driver's budget of 0.5 ns at fs_cold.
 
 The energy run (E1) gives 5.26 pJ at tt, by block group: amplifiers 1.09
 (budget 0.2), SAE chain with replica column 1.06 (0.7), timing and clock
