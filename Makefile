@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS  ?= build/records
 
 .PHONY: all build rtl netlists layout unit test column-codes energy-groups corner-crossings reset-near-edge power-up \
-        bit-swap bench-accuracy guard-directed write-path clean
+        bit-swap bench-accuracy guard-directed write-path devices clean
 
 all: build
 	signoff sim signoff/sram32x8.toml march --corner $(CORNER)
@@ -151,6 +151,10 @@ bench-accuracy: build
 	  echo $$? > $(RECORDS)/accuracy.status; \
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/accuracy.txt; \
 	exit $$(cat $(RECORDS)/accuracy.status)
+
+# Transistors of the macro from its schematic netlists
+devices:
+	$(PYTHON) spice/levels/count_devices.py
 
 clean:
 	rm -rf build

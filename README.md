@@ -192,9 +192,9 @@ minutes on one core.
 | sram32x8 sign-off | whole | 34.0 minutes | about 30 minutes for all of `.ci/run` |
 | `make test` | build, unit tests and five configurations | 36.4 minutes | |
 
-Counted from the schematic netlists, the macro holds 2839 transistors, 2719
-in `sram_core` and 120 in the controller's kit output buffers, under the
-limit of 3000.
+Counted from the schematic netlists by `make devices`, the macro holds 2842
+transistors, 2722 in `sram_core` and 120 in the controller's kit output
+buffers, under the limit of 3000.
 
 ## 3 Sign-off
 
@@ -234,6 +234,10 @@ and each writes its printed result to `records/`, failures too.
 | `make reset-near-edge` | reset 1.0, 0.5 and 0 ns before a write edge, recalibration, then all 32 words (`records/reset_near_edge.txt`) |
 | `make power-up` | supply ramp of 1 us with no initial conditions, two mismatch samples (`records/power_up.txt`) |
 | `make bit-swap` | the march on a copy with two data bits swapped between controller and core (`records/bit_swap.txt`) |
+| `make bench-accuracy` | march, fixed and column at tt at half the step cap and at reltol 2e-3, beside the base run (`records/accuracy.txt`); `ONLY=variant` reruns one |
+| `make guard-directed` | crossing trimmed onto the margin threshold, then one guard step, at five corners and over 30 samples at tt (`records/guard_directed.txt`) |
+| `make write-path` | word-line rise to cell flip of one column at five corners (`records/write_path.txt`) |
+| `make devices` | transistors of `sram_core` and `sram32x8` counted from the schematic netlists |
 | `.ci/run` | installs what the build uses, runs `make test` and prints `signoff/pending` |
 
 Circuits are in `spice/` (one leaf subcircuit a file) and `spice/levels/`
