@@ -220,8 +220,13 @@ cell is said to be extracted.
    In a clean-clone run the march timed the slowest checkerboard write, from
    word-line rise to cell flip, at 1.35 ns at ss_cold against 1.0 ns, and at
    0.84 ns at tt. The first cut wrote in 0.22 ns at tt and 0.32 ns at
-   fs_cold. The slowdown came with this read path, and its cause is not
-   traced yet, so the row is listed.
+   fs_cold. A write bench of one column at five corners (``make
+   write-path``) traced it to the column-1 write select, which waited for
+   a0_qb. That node carries the read pass gates of eight muxes, so the
+   select rose with the word line and the selected cell first pulled down
+   the bitline that should stay high. The select is now a NAND of a0_q,
+   we_q and the inverted ref_we_q with an inverter, so it rises before the
+   word line, and the column writes in 0.17 to 0.28 ns over the corners.
 
 3.11 Margin amplifier spread set by its latch NMOS
    The threshold sigma was 8.4 mV over 30 samples at tt against 4 mV. A

@@ -11,7 +11,7 @@ reference column.
 The macro has two parts. `sram_core` is hand-written SPICE and holds every
 analog block and its timing. `sram_cal` is synthesisable SystemVerilog that
 holds the reset synchroniser, the calibration sequencer and the input
-multiplexer; in transistor benches it runs in Icarus through ngspice's
+multiplexer. In transistor benches it runs in Icarus through ngspice's
 d_cosim, and its outputs reach the core through bridges at `{vdd}` and kit
 buffers.
 
@@ -201,7 +201,7 @@ buffers, under the limit of 3000.
 The project needs `signoff`, the sign-off tool installed on the build
 machines (`signoff help`). It judges every figure of the benches against the
 locked limits in `signoff/sram32x8.limits.toml`. Only a run whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the list `signoff/pending`, each row with its reason.
 
 ## 4 Pins
@@ -211,12 +211,12 @@ The pins are listed below. Inputs are sampled at the rising edge of `clk`.
 | pin      | direction | width | function |
 |----------|-----------|-------|----------|
 | clk      | in        | 1     | 100 MHz clock, 50% duty |
-| addr     | in        | 5     | word address; addr[0] selects the column of the 2:1 mux, addr[4:1] the row |
+| addr     | in        | 5     | word address, with addr[0] selecting the column of the 2:1 mux and addr[4:1] the row |
 | din      | in        | 8     | write data |
 | we       | in        | 1     | high writes din to addr, low reads addr |
-| reset    | in        | 1     | high restarts calibration; asserted asynchronously, released on a falling edge inside |
-| dout     | out       | 8     | last word read; holds through writes; undefined until the first read after cal_done |
-| cal_done | out       | 1     | high once the code is calibrated; accesses before that are ignored |
+| reset    | in        | 1     | high restarts calibration, asserted asynchronously and released inside on a falling edge |
+| dout     | out       | 8     | last word read, held through writes and undefined until the first read after cal_done |
+| cal_done | out       | 1     | high once the code is calibrated (earlier accesses are ignored) |
 | vdd, vss | supply    |       | 1.62 to 1.98 V, -40 to 125 C |
 
 ## 5 Build and test
@@ -234,15 +234,15 @@ and each writes its printed result to `records/`, failures too.
 | `make reset-near-edge` | reset 1.0, 0.5 and 0 ns before a write edge, recalibration, then all 32 words (`records/reset_near_edge.txt`) |
 | `make power-up` | supply ramp of 1 us with no initial conditions, two mismatch samples (`records/power_up.txt`) |
 | `make bit-swap` | the march on a copy with two data bits swapped between controller and core (`records/bit_swap.txt`) |
-| `make bench-accuracy` | march, fixed and column at tt at half the step cap and at reltol 2e-3, beside the base run (`records/accuracy.txt`); `ONLY=variant` reruns one |
+| `make bench-accuracy` | march, fixed and column at tt at half the step cap and at reltol 2e-3, beside the base run (`records/accuracy.txt`), or one variant with `ONLY=variant` |
 | `make guard-directed` | crossing trimmed onto the margin threshold, then one guard step, at five corners and over 30 samples at tt (`records/guard_directed.txt`) |
 | `make write-path` | word-line rise to cell flip of one column at five corners (`records/write_path.txt`) |
 | `make devices` | transistors of `sram_core` and `sram32x8` counted from the schematic netlists |
 | `.ci/run` | installs what the build uses, runs `make test` and prints `signoff/pending` |
 
 Circuits are in `spice/` (one leaf subcircuit a file) and `spice/levels/`
-(bit slice, reference slice, array, column, core and macro; the array, the
-column and the core are typed out by the scripts beside them). The drawn
+(bit slice, reference slice, array, column, core and macro). The array, the
+column and the core are typed out by the scripts beside them. The drawn
 cells come from `layout/cells.py` (gdstk) into `build/layout/`, and
 `layout/plot_cell.py` draws their pictures in `doc/images/` with the klayout
 module. Benches are plain ngspice decks in `benches/`, with Python scripts
