@@ -84,13 +84,20 @@ xe_ip  wl_en    wlnb     vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  
 
 * rwl_enb and wlg_b come from the same NAND2 scaled to their loads, so the
 * replica and data word lines pass the same gates after wl_en and wl_en_d.
-* The one-driver copy has its spare input tied high on the bottom. Its wl_en
+* The replica's copy has its spare input tied high on the bottom. Its wl_en
 * edge is slower than the wl_en_d edge, which about offsets the polarity
 * inverter at the input of sae_copy.
-xr_nt  rwl_enb  wl_en    sr  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42  ps=0.71
-xr_nb  sr       vdd      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71  ps=1.42
-xr_p1  rwl_enb  wl_en    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
-xr_p2  rwl_enb  vdd      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13  ps=2.26
+* It is sized for four drivers and carries three dummy enable inputs. At one
+* driver's size its mismatch gave the replica word line a sigma of 11 ps at
+* ss_cold, which moved every code's split with it.
+xr_nt  rwl_enb  wl_en    sr  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94  ps=1.97
+xr_nb  sr       vdd      vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97  ps=3.94
+xr_p1  rwl_enb  wl_en    vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.9744 pd=3.65  ps=7.30
+xr_p2  rwl_enb  vdd      vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.9744 pd=3.65  ps=7.30
+
+* dummy enable inputs, three drivers' NOR gates
+xr_dp  vdd      rwl_enb  vdd vdd sky130_fd_pr__pfet_01v8 w=6.6  l=0.15 ad=1.914  as=1.914  pd=13.78 ps=13.78
+xr_dn  vss      rwl_enb  vss vss sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18
 
 * sixteen drivers and the run past sixteen rows
 xg_nt  wlg_b    wl_en_d  sg  vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.15 ad=1.595  as=0.7975 pd=11.58 ps=5.79
