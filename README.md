@@ -51,6 +51,8 @@ model exists yet. The runs are named as follows.
 |-----|---------|------------|
 | C5 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit 6be8d0f, that is `make test` with `signoff run` on every configuration; verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8 | 2026-12-24 20:44 |
 | K2 | `make column-codes` on commit 6372ea3, forced codes at five corners, nominal devices | 2026-12-24 23:20 |
+| K3 | `make column-codes` on commit dc3a30f, forced codes at five corners, nominal devices, after the replica word-line gate was resized | 2026-12-25 02:56 |
+| S1 | `signoff sim signoff/sram32x8.toml column --samples 30` at ss_cold, ff_hot and tt on commit dc3a30f | 2026-12-25 02:52 |
 | R1 | `make bench-accuracy` on commit 6372ea3, march, fixed and column at tt at half the step cap and at reltol 2e-3 | 2026-12-24 23:47 |
 | W1 | `make write-path` on commit a1820ff with the configuration and target that commit 0812592 adds, write time of one column at five corners | 2026-12-24 23:50 |
 | G1 | `make guard-directed` on commit 0812592, crossing trimmed onto the margin threshold at five corners and over 30 samples at tt | 2026-12-25 00:16 |
@@ -126,15 +128,19 @@ calibrated code (C5, extracted cells).
 | reference split worst, mV | 326.4 | 264.0 | 420.2 |
 | calibrated codes | 3 (1), 4 (26), 5 (3) | 4 (18), 5 (10), 6 (2) | 3 (7), 4 (23) |
 
-The forced code sweep (K2) shows where the calibration crosses. At tt the
-data split is 876, 668, 362, 121 and 12 mV at codes 3 to 7 (1, 2, 4, 8 and
-16 replica cells), the reference split 838, 550, 279, 91 and 10 mV, and
-codes 0 to 5 pass the margin read. Code 7 fails the margin read at every
-corner, and code 0 gives at least 615 mV of data split. The reference split
-ratio across the crossing is 3.1 at tt, 8.8 at ss_cold, 4.3 at ff_hot, 5.3
-at sf_hot and 2.7 at fs_cold. At fs_cold the two steps below the crossing
-have ratios of 1.89 and 1.62, so sae_copy does not track the cut path there
-(listed).
+The forced code sweep (K3) shows where the calibration crosses. At tt the
+data split is 853, 608, 282, 56 and -1 mV at codes 3 to 7 (1, 2, 4, 8 and 16
+replica cells), the reference split 827, 508, 225, 46 and -1 mV, and codes 0
+to 5 pass the margin read. Every corner crosses between codes 5 and 6, code
+7 fails the margin read at every corner, and code 0 gives at least 600 mV of
+data split. The data split ratio across the crossing is 5.0 at tt, 26 at
+ss_cold, 3.9 at ff_hot, 4.2 at sf_hot and 5.4 at fs_cold. The guard step
+from code 5 to code 4 doubles the split with a ratio of 2.11 to 2.40 on the
+data input, except at fs_cold, where it is 1.94 against at least 1.95
+(listed). Code 7 gives no split at all (-0.8 to -1.7 mV), because the word
+line closes before either bitline moves, so the record's own row of at least
+0 mV misses there (listed). The sweep K2 on the tree before the replica
+word-line gate was resized crossed between codes 6 and 7 at fs_cold.
 
 With the crossing code's split trimmed by a kit MIM capacitor on RBL until
 it just passes (G1), the margin amplifier's in-column threshold with nominal
@@ -192,8 +198,8 @@ minutes on one core.
 | sram32x8 sign-off | whole | 34.0 minutes | about 30 minutes for all of `.ci/run` |
 | `make test` | build, unit tests and five configurations | 36.4 minutes | |
 
-Counted from the schematic netlists by `make devices`, the macro holds 2842
-transistors, 2722 in `sram_core` and 120 in the controller's kit output
+Counted from the schematic netlists by `make devices`, the macro holds 2844
+transistors, 2724 in `sram_core` and 120 in the controller's kit output
 buffers, under the limit of 3000.
 
 ## 3 Sign-off
