@@ -96,6 +96,22 @@ cell is said to be extracted.
    records the march, fixed and column benches at half the step cap and at
    reltol 2e-3.
 
+2.8 March run time
+   The march at tt took 23 to 27 CPU minutes at trtol 1 against its budget
+   of 13 minutes on one core. Three other settings were run at tt on one
+   core each. Trtol 7 took 16 minutes but misread the column (section 2.7).
+   Gear integration took 30.5 minutes for 30,284 time points with the same
+   figures. Device bypass, which skips transistors whose terminals have not
+   moved, took 17.1 minutes for 23,099 points. Adding xtrtol 3 to bypass
+   left the march's 23,099 points and its figures unchanged and took 17.0
+   minutes, although it cut a column run by 40%. Bypass is now set in the
+   macro's configuration. In ``make bench-accuracy`` every figure of the
+   march and column benches without bypass lies within 1.3% of the run with
+   it, counts equal, except the standby current, which moves by 7% (listed).
+   Each accepted point still costs about 44 ms,
+   so the budget needs about a quarter fewer points or cheaper ones, and
+   the row is listed.
+
 3 Read path
 ===========
 

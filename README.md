@@ -54,6 +54,7 @@ model exists yet. The runs are named as follows.
 | K3 | `make column-codes` on commit dc3a30f, forced codes at five corners, nominal devices, after the replica word-line gate was resized | 2026-12-25 02:56 |
 | S1 | `signoff sim signoff/sram32x8.toml column --samples 30` at ss_cold, ff_hot and tt on commit dc3a30f | 2026-12-25 02:52 |
 | R1 | `make bench-accuracy` on commit 6372ea3, march, fixed and column at tt at half the step cap and at reltol 2e-3 | 2026-12-24 23:47 |
+| R2 | `make bench-accuracy` on commit 9f3d245, the same with device bypass in the base run, and the march and column without it | 2026-12-25 04:16 |
 | W1 | `make write-path` on commit a1820ff with the configuration and target that commit 0812592 adds, write time of one column at five corners | 2026-12-24 23:50 |
 | G1 | `make guard-directed` on commit 0812592, crossing trimmed onto the margin threshold at five corners and over 30 samples at tt | 2026-12-25 00:16 |
 | E1 | `make energy-groups`, one supply per block group at tt | 2026-12-24 18:53 |
@@ -150,10 +151,10 @@ over 30 samples at tt it spans 103 to 124 mV with a sigma of 5.3 mV. One
 guard step from that crossing gives 283 to 452 mV of data split with nominal
 devices and at least 298 mV over the 30 samples at tt.
 
-At half the step cap and at reltol 2e-3 (R1) every figure of the march,
-fixed and column benches at tt holds within 1.8%, with equal codes and word
-counts, except the standby current at tt (0.13 uA), which moves by 7% and
-26% (listed). At reltol 2e-3 and a 500 ps step cap the fixed bench reads all
+At half the step cap, at reltol 2e-3 and without device bypass (R2), every
+figure of the march, fixed and column benches at tt holds within 3.1%, with
+equal codes and word counts, except the standby current at tt (0.12 uA),
+which moves by 33%, 122% and 7% (listed). At reltol 2e-3 and a 500 ps step cap the fixed bench reads all
 32 words. The write-path bench (W1) writes in 0.20 ns at tt, 0.27 ns at
 ss_cold, 0.17 ns at ff_hot, 0.24 ns at sf_hot and 0.28 ns at fs_cold, against
 the write driver's budget of 0.5 ns at fs_cold.
