@@ -258,9 +258,11 @@ kept with its fix and the run that now covers it.
      - moderate
      - The first fix, ``xtrtol=7`` in every deck with an XSPICE device,
        misread the revised read path's short word-line window (design
-       failure 2.7). Every configuration now sets trtol 1.
+       failure 2.7). Every configuration now sets trtol 1, and the macro's
+       also sets device bypass (design failure 2.8).
      - ``make bench-accuracy`` (march, fixed and column at tt, at half the
-       step cap and at reltol 2e-3, within 5% and equal words)
+       step cap and at reltol 2e-3, within 5% and equal words, the standby
+       current aside, listed)
    * - FC5
      - A dead margin amplifier or failed reference write looked exactly like
        the listed miss "no trial passed".

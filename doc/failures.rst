@@ -273,7 +273,8 @@ cell is said to be extracted.
    30-sample column run at ss_cold on commit dc3a30f then calibrated every
    sample to code 4 with a pass and a fail in its search, and the data
    split at that code spanned 452 to 530 mV (sigma 14.9 mV, against 81.3
-   mV before).
+   mV before). In the clean-clone run C8 all 90 samples at tt, ss_cold and
+   ff_hot calibrated to code 4 with a pass and a fail in their search.
 
 4 Layout
 ========

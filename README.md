@@ -49,6 +49,7 @@ model exists yet. The runs are named as follows.
 
 | run | command | date (UTC) |
 |-----|---------|------------|
+| C8 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit fcd9145, that is `make test` with `signoff run` on every configuration; verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8, every failed row on the pending list | 2026-12-25 04:58 |
 | C5 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit 6be8d0f, that is `make test` with `signoff run` on every configuration; verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8 | 2026-12-24 20:44 |
 | K2 | `make column-codes` on commit 6372ea3, forced codes at five corners, nominal devices | 2026-12-24 23:20 |
 | K3 | `make column-codes` on commit dc3a30f, forced codes at five corners, nominal devices, after the replica word-line gate was resized | 2026-12-25 02:56 |
@@ -70,20 +71,20 @@ The rows of the specification are listed below with their worst figure.
 
 | row | limit | value | corner | source | run | status |
 |-----|-------|-------|--------|--------|-----|--------|
-| access_time | at most 5.0 ns | 1.985 ns | ss_cold | extracted cells | C5 | met |
-| bitline_split | at least 120 mV | 306.0 mV | ss_cold, worst of 30 | extracted cells | C5 | met |
-| sa_offset_sigma | at most 15 mV | 23.7 mV over 29 samples, sample 23 outside the search window | tt, 30 samples | extracted cells | C5 | missed, pending |
-| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic (cell not drawn) | C5 | met |
-| write_time | at most 1.0 ns | 1.347 ns | ss_cold | extracted cells | C5 | missed, pending |
-| calibration_cycles | at most 16 | 7 | every corner | extracted cells | C5 | met |
-| checkerboard | at least 32 words | 32 | every corner | extracted cells | C5 | met |
-| fixed_code | at least 32 words | 32 | tt | extracted cells | C5 | met |
-| read_energy | at most 4 pJ | 5.298 pJ | tt | extracted cells | C5 | missed, pending |
+| access_time | at most 5.0 ns | 1.965 ns | ss_cold | extracted cells | C8 | met |
+| bitline_split | at least 120 mV | 451.7 mV | ss_cold, worst of 30 | extracted cells | C8 | met |
+| sa_offset_sigma | at most 15 mV | 11.3 mV | tt, 30 samples | extracted cells | C8 | met |
+| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic (cell not drawn) | C8 | met |
+| write_time | at most 1.0 ns | 0.293 ns | fs_cold | extracted cells | C8 | met |
+| calibration_cycles | at most 16 | 7 | every corner | extracted cells | C8 | met |
+| checkerboard | at least 32 words | 32 | every corner | extracted cells | C8 | met |
+| fixed_code | at least 32 words | 32 | tt | extracted cells | C8 | met |
+| read_energy | at most 4 pJ | 5.68 pJ | tt | extracted cells | C8 | missed, pending |
 | model_agreement | at most 15% | none | tt | | | model not built, pending |
 | logic_bench, logic_reset | 0 | none | | | | not built, pending |
 | logic_setup_slack, logic_hold_slack, logic_route | | none | | | | flow not built, pending |
-| standby_leakage (stretch) | at most 1 uA | 42.3 uA | ff_hot | extracted cells | C5 | missed, printed only |
-| access_time_typical (stretch) | at most 3.5 ns | 1.366 ns | tt | extracted cells | C5 | met |
+| standby_leakage (stretch) | at most 1 uA | 42.3 uA | ff_hot | extracted cells | C8 | missed, printed only |
+| access_time_typical (stretch) | at most 3.5 ns | 1.353 ns | tt | extracted cells | C8 | met |
 
 The project's own rows check that the calibration decided, that the
 reference write took, and that each amplifier and the cell hold their
@@ -91,43 +92,47 @@ budgets. They are listed below.
 
 | row | bound | value | corner | run | status |
 |-----|-------|-------|--------|-----|--------|
-| calibration_search | the march's search saw a pass and a fail | 1 | every corner | C5 | met |
-| column_search | the same, every sample | 0 in 2 of 30 samples at ss_cold | tt, ss_cold, ff_hot | C5 | missed, pending |
-| reference_write | reference cell below 0.2 vdd after its write | 1 | every corner | C5 | met |
-| column_reference_write | the same, every sample | 1 | tt, ss_cold, ff_hot | C5 | met |
-| margin_threshold | 80 to 110 mV, nominal devices | 75.1 to 123.4 mV | ss_cold, ff_hot | C5 | missed, pending |
-| margin_sigma | at most 4 mV | 8.43 mV | tt, 30 samples | C5 | missed, pending |
-| read_snm_sigma | at most 63 mV | about 15 mV | sf_hot, 30 samples | C5 | met |
+| calibration_search | the march's search saw a pass and a fail | 1 | every corner | C8 | met |
+| column_search | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C8 | met |
+| reference_write | reference cell below 0.2 vdd after its write | 1 | every corner | C8 | met |
+| column_reference_write | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C8 | met |
+| margin_threshold | 80 to 110 mV, nominal devices | 70.6 mV at ss_cold to 124.9 mV at ff_hot (93.3 at tt, 98.8 at sf_hot, 88.2 at fs_cold) | every corner | C8 | missed, pending |
+| margin_sigma | at most 4 mV | 5.77 mV | tt, 30 samples | C8 | missed, pending |
+| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C8 | met |
 
-The march gives the figures below at each corner (C5, extracted cells).
+The march gives the figures below at each corner (C8, extracted cells).
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |--------|----|---------|--------|--------|---------|
 | cal_cycles | 7 | 7 | 7 | 7 | 7 |
-| code | 4 | 4 | 4 | 4 | 5 |
+| code | 4 | 4 | 4 | 4 | 4 |
 | trials passed / failed | 2 / 1 | 2 / 1 | 2 / 1 | 2 / 1 | 2 / 1 |
 | ref_written | 1 | 1 | 1 | 1 | 1 |
 | words_ok (of 32) | 32 | 32 | 32 | 32 | 32 |
 | unique_ok (of 6) | 6 | 6 | 6 | 6 | 6 |
-| access_ns | 1.366 | 1.985 | 1.094 | 1.622 | 1.603 |
-| write_ns | 0.839 | 1.347 | 0.612 | 0.983 | 0.940 |
-| read_pj | 5.30 | 4.21 | 7.62 | 4.28 | 3.99 |
-| standby_ua | 0.108 | 0.149 | 42.3 | 1.42 | -0.030 |
+| access_ns | 1.353 | 1.965 | 1.094 | 1.647 | 1.642 |
+| write_ns | 0.216 | 0.284 | 0.196 | 0.264 | 0.293 |
+| read_pj | 5.68 | 4.47 | 8.07 | 4.64 | 4.55 |
+| standby_ua | 0.120 | 0.183 | 42.3 | 1.43 | 0.204 |
 
-The standby figure at fs_cold is slightly negative, which is the error of
-integrating the supply current over the stopped-clock window, so only its
-size (below 0.1 uA) is meaningful.
+The standby figures below 1 uA come from integrating about 5 fC of supply
+charge over the stopped-clock window, which lies below the solver's charge
+tolerance, so they move by up to a third with the step and tolerance (R2)
+and only their size is meaningful.
 
 The column bench gives the splits below over 30 mismatch samples at the
-calibrated code (C5, extracted cells).
+calibrated code (C8, extracted cells). Every sample saw a passing and a
+failing trial. Since the replica word-line gate was resized (design
+failure 3.12), the data split sigma at ss_cold is 14.9 mV where it was 81.3
+mV in the clean-clone run C5.
 
 | figure | tt | ss_cold | ff_hot |
 |--------|----|---------|--------|
-| data split worst, mV | 413.7 | 306.0 | 560.4 |
-| data split mean, mV | 630.7 | 465.0 | 696.7 |
-| data split sigma, mV | 82.1 | 81.3 | 135.8 |
-| reference split worst, mV | 326.4 | 264.0 | 420.2 |
-| calibrated codes | 3 (1), 4 (26), 5 (3) | 4 (18), 5 (10), 6 (2) | 3 (7), 4 (23) |
+| data split worst, mV | 520.4 | 451.7 | 480.6 |
+| data split mean, mV | 602.0 | 498.1 | 567.4 |
+| data split sigma, mV | 33.2 | 14.9 | 31.6 |
+| reference split worst, mV | 442.0 | 402.2 | 400.7 |
+| calibrated codes | 4 (30) | 4 (30) | 4 (30) |
 
 The forced code sweep (K3) shows where the calibration crosses. At tt the
 data split is 853, 608, 282, 56 and -1 mV at codes 3 to 7 (1, 2, 4, 8 and 16
@@ -175,29 +180,31 @@ rewriting them. At the corner crossings (X1) every block row is met except
 the sense-enable delay (316 ps at ss, -40 C, 1.62 V) and the margin
 threshold (75 to 123 mV), and the offset search window gives no figure at
 the slow crossings. The planted layout fault, a sign-off fault of the sense
-amplifier's configuration, fails its LVS in C5.
+amplifier's configuration, fails its LVS in C8.
 
-The drawn cells and their own rows are listed below (C5, extracted).
+The drawn cells and their own rows are listed below (C8, extracted).
 
 | cell | size | DRC | LVS | row | value |
 |------|------|-----|-----|-----|-------|
 | precharge | 11.6 um^2 | clean | match | restore within 2.0 ns | 0.83 ns at tt, 1.23 ns at ss_cold, met |
 | replica_column | 239 um^2 | clean | match | trip 30 to 400 ps | 39.9 ps at ff_hot to 104.1 ps at ss_cold, met |
 | sae_gen | 151 um^2 | clean | match | trip to SAE at most 250 ps | 214.9 ps at tt, 314.1 ps at ss_cold, 257.9 ps at fs_cold, missed, pending |
-| sense_amp | 6.5 x 14.0 um (90.6 um^2) | clean | match | 120 mV resolve at most 100 ps at tt | 163.8 ps at tt (136.0 to 230.3 ps over the corners), missed, pending |
+| sense_amp | 7.19 x 14.9 um (107.1 um^2) | clean | match | 120 mV resolve at most 100 ps at tt | 232.7 ps at tt (201.4 to 308.4 ps over the corners), missed, pending |
 
 ![sense amplifier](doc/images/sense_amp.png)
 
-Run times of C5 are listed below. The march misses its run budget of 13
-minutes on one core.
+Run times of C8 are listed below. Device bypass (R2) brought the march at
+tt from about 23 to 17 CPU minutes, which still misses its run budget of 13
+minutes on one core (listed).
 
 | bench | corners and samples | wall time per run | budget per run |
 |-------|---------------------|-------------------|----------------|
-| march | 5 corners, eight runs sharing eight cores | 14.8 (ff_hot) to 15.6 minutes (fs_cold); 15.0 at tt | 13 minutes on one core |
-| fixed | tt | 11.7 minutes | 30-minute time-out |
-| column | 3 corners x 30 samples | 34 to 63 s | 8-minute time-out |
-| sram32x8 sign-off | whole | 34.0 minutes | about 30 minutes for all of `.ci/run` |
-| `make test` | build, unit tests and five configurations | 36.4 minutes | |
+| march | 5 corners, eight runs sharing eight cores | 16.3 (ff_hot, sf_hot) to 18.6 minutes (ss_cold); 17.5 at tt | 13 minutes on one core |
+| fixed | tt | 13.8 minutes | 60-minute time-out |
+| column | 3 corners x 30 samples | 38 to 75 s | 15-minute time-out |
+| sa_offset | the margin amplifier at 5 corners and over 30 samples at tt, the data amplifier over 30 samples at tt | 26 to 70 s | 6-minute time-out |
+| sram32x8 sign-off | whole | 38.5 minutes | about 30 minutes for all of `.ci/run` |
+| `make test` | build, unit tests and five configurations | 41.0 minutes | |
 
 Counted from the schematic netlists by `make devices`, the macro holds 2844
 transistors, 2724 in `sram_core` and 120 in the controller's kit output
