@@ -57,6 +57,8 @@ model exists yet. The runs are named as follows.
 | R1 | `make bench-accuracy` on commit 6372ea3, march, fixed and column at tt at half the step cap and at reltol 2e-3 | 2026-12-24 23:47 |
 | R2 | `make bench-accuracy` on commit 9f3d245, the same with device bypass in the base run, and the march and column without it | 2026-12-25 04:16 |
 | W1 | `make write-path` on commit a1820ff with the configuration and target that commit 0812592 adds, write time of one column at five corners | 2026-12-24 23:50 |
+| G2 | `make guard-directed` on commit 00d7ad6, crossing trimmed onto the margin threshold at five corners and over 30 samples at tt | 2026-12-25 05:26 |
+| E2 | `make energy-groups` on commit 00d7ad6, one supply per block group at tt | 2026-12-25 05:10 |
 | G1 | `make guard-directed` on commit 0812592, crossing trimmed onto the margin threshold at five corners and over 30 samples at tt | 2026-12-25 00:16 |
 | E1 | `make energy-groups`, one supply per block group at tt | 2026-12-24 18:53 |
 | X1 | `make corner-crossings`, block benches at the crossings of the ranges | 2026-12-24 19:14 |
@@ -149,24 +151,25 @@ line closes before either bitline moves, so the record's own row of at least
 word-line gate was resized crossed between codes 6 and 7 at fs_cold.
 
 With the crossing code's split trimmed by a kit MIM capacitor on RBL until
-it just passes (G1), the margin amplifier's in-column threshold with nominal
-devices is 111 mV at tt, 88 mV at ss_cold, 137 mV at ff_hot, 112 mV at
-sf_hot and 96 mV at fs_cold, 9 to 17 mV above the offset bench's figure, and
-over 30 samples at tt it spans 103 to 124 mV with a sigma of 5.3 mV. One
-guard step from that crossing gives 283 to 452 mV of data split with nominal
-devices and at least 298 mV over the 30 samples at tt.
+it just passes (G2), the margin amplifier's in-column threshold with nominal
+devices is 111 mV at tt, 85 mV at ss_cold, 138 mV at ff_hot, 112 mV at
+sf_hot and 96 mV at fs_cold, 8 to 18 mV above the offset bench's figures in
+C8, and over 30 samples at tt it spans 98 to 126 mV with a sigma of 7.0 mV.
+One guard step from that crossing gives 374 to 449 mV of data split with
+nominal devices (ratio 2.51 to 4.07) and at least 312 mV over the 30
+samples at tt.
 
 At half the step cap, at reltol 2e-3 and without device bypass (R2), every
 figure of the march, fixed and column benches at tt holds within 3.1%, with
 equal codes and word counts, except the standby current at tt (0.12 uA),
-which moves by 33%, 122% and 7% (listed). At reltol 2e-3 and a 500 ps step cap the fixed bench reads all
-32 words. The write-path bench (W1) writes in 0.20 ns at tt, 0.27 ns at
+which moves by 33%, 122% and 7% (listed). At reltol 2e-3 and a 500 ps step
+cap the fixed bench reads all 32 words. The write-path bench (W1) writes in 0.20 ns at tt, 0.27 ns at
 ss_cold, 0.17 ns at ff_hot, 0.24 ns at sf_hot and 0.28 ns at fs_cold, against
 the write driver's budget of 0.5 ns at fs_cold.
 
-The energy run (E1) gives 5.26 pJ at tt, by block group: amplifiers 1.09
+The energy run (E2) gives 5.62 pJ at tt, by block group: amplifiers 1.48
 (budget 0.2), SAE chain with replica column 1.06 (0.7), timing and clock
-1.31 (1.1), bitlines and precharge 0.70 (0.5), output latches and pins 0.52
+1.36 (1.1), bitlines and precharge 0.65 (0.5), output latches and pins 0.51
 (0.5), word lines and decode 0.42 (0.4), registers 0.15 (0.2). The causes
 are given in `doc/failures.rst`, section 3.8.
 
