@@ -262,13 +262,13 @@ cell is said to be extracted.
    amplifier read correctly, and ended on code 6. A 90-sample run at trtol
    1 found the same in samples 11, 12 and 24. Over 7 samples at ss_cold the
    path from wl_en to the replica word line took 309 to 339 ps (sigma 11.4
-   ps), and the data word line's lead behind it varied with a sigma of 13.3
-   ps, while sae_copy's own path varied by about 5 ps. The NAND2 that makes
+   ps), and the delay from the replica word line to the data word line
+   varied with a sigma of 13.3 ps, while sae_copy's own path varied by about 5 ps. The NAND2 that makes
    rwl_enb alone took 99 to 113 ps. It was sized for one driver, so its
    minimum devices set the replica timing of every code. It is now sized
    for four drivers and carries three dummy enable inputs, like the data
    word lines' gate. Over 12 samples the replica path's sigma fell to 2.8
-   ps and the lead's to 4.7 ps. The lead's mean grew from 172 to 195 ps, so
+   ps and that delay's to 4.7 ps. Its mean grew from 172 to 195 ps, so
    every code gives less split at ss_cold and code 6 now fails there. A
    30-sample column run at ss_cold on commit dc3a30f then calibrated every
    sample to code 4 with a pass and a fail in its search, and the data
