@@ -64,7 +64,7 @@ model exists yet. The runs are named as follows.
 | X1 | `make corner-crossings`, block benches at the crossings of the ranges | 2026-12-24 19:14 |
 | B1 | `make bit-swap`, march at tt with two data bits swapped in a copy | 2026-12-24 19:06 |
 | P1 | `make power-up`, 1 us supply ramp, no initial conditions, two samples | 2026-12-24 19:05 |
-| N1 | `make reset-near-edge` at tt, started at 17:02 on a tree before commit 8178b81, with every cell from its schematic and an earlier sense amplifier (3.0/0.5 um input pair); its reset advance was then named lead | 2026-12-24 17:48 |
+| N1 | `make reset-near-edge` at tt, started at 17:02 on a tree before commit 8178b81, with every cell from its schematic and an earlier sense amplifier (3.0/0.5 um input pair); its reset advance then had an older parameter name | 2026-12-24 17:48 |
 
 E1, X1, B1, P1 and N1 ran on earlier trees at trtol 7, before the sense
 amplifier's resize and the new column-1 write select, and were not rerun.
