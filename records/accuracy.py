@@ -12,12 +12,14 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
+BASE_OPTIONS = "klu trtol=1 bypass=1"
+
 # name, benches, factor on each deck's own step cap, options
 VARIANTS = [
-    ("base",      ["march", "fixed", "column"], 1.0, "klu trtol=1 bypass=1"),
-    ("half_step", ["march", "fixed", "column"], 0.5, "klu trtol=1 bypass=1"),
-    ("reltol_2m", ["march", "fixed", "column"], 1.0, "klu trtol=1 bypass=1 reltol=2e-3"),
-    ("coarse",    ["fixed"],                    5.0, "klu trtol=1 bypass=1 reltol=2e-3"),
+    ("base",      ["march", "fixed", "column"], 1.0, BASE_OPTIONS),
+    ("half_step", ["march", "fixed", "column"], 0.5, BASE_OPTIONS),
+    ("reltol_2m", ["march", "fixed", "column"], 1.0, BASE_OPTIONS + " reltol=2e-3"),
+    ("coarse",    ["fixed"],                    5.0, BASE_OPTIONS + " reltol=2e-3"),
     ("no_bypass", ["march", "column"],          1.0, "klu trtol=1"),
 ]
 
@@ -33,7 +35,6 @@ EQUAL = {
     "column": ["code", "search_mixed", "ref_written"],
 }
 TOLERANCE = 0.05
-BASE_OPTIONS = "klu trtol=1 bypass=1"
 
 # Each march or fixed run holds about 2.4 GB, so only four run at once.
 HEAVY = {"march", "fixed"}
