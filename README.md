@@ -140,7 +140,7 @@ The forced code sweep (K3) shows where the calibration crosses. At tt the
 data split is 853, 608, 282, 56 and -1 mV at codes 3 to 7 (1, 2, 4, 8 and 16
 replica cells), the reference split 827, 508, 225, 46 and -1 mV, and codes 0
 to 5 pass the margin read. Every corner crosses between codes 5 and 6, code
-7 fails the margin read at every corner, and code 0 gives at least 600 mV of
+7 fails the margin read at every corner, and code 0 gives at least 599 mV of
 data split. The data split ratio across the crossing is 5.0 at tt, 26 at
 ss_cold, 3.9 at ff_hot, 4.2 at sf_hot and 5.4 at fs_cold. The guard step
 from code 5 to code 4 doubles the split with a ratio of 2.11 to 2.40 on the
