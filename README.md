@@ -49,6 +49,7 @@ model exists yet. The runs are named as follows.
 
 | run | command | date (UTC) |
 |-----|---------|------------|
+| C9 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit 76214df, the same as C8 on the final tree; every figure equal to C8, `make test` 41.9 minutes | 2026-12-25 06:17 |
 | C8 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit fcd9145, that is `make test` with `signoff run` on every configuration; verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8, every failed row on the pending list | 2026-12-25 04:58 |
 | C5 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit 6be8d0f, that is `make test` with `signoff run` on every configuration; verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8 | 2026-12-24 20:44 |
 | K2 | `make column-codes` on commit 6372ea3, forced codes at five corners, nominal devices | 2026-12-24 23:20 |
@@ -73,20 +74,20 @@ The rows of the specification are listed below with their worst figure.
 
 | row | limit | value | corner | source | run | status |
 |-----|-------|-------|--------|--------|-----|--------|
-| access_time | at most 5.0 ns | 1.965 ns | ss_cold | extracted cells | C8 | met |
-| bitline_split | at least 120 mV | 451.7 mV | ss_cold, worst of 30 | extracted cells | C8 | met |
-| sa_offset_sigma | at most 15 mV | 11.3 mV | tt, 30 samples | extracted cells | C8 | met |
-| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic (cell not drawn) | C8 | met |
-| write_time | at most 1.0 ns | 0.293 ns | fs_cold | extracted cells | C8 | met |
-| calibration_cycles | at most 16 | 7 | every corner | extracted cells | C8 | met |
-| checkerboard | at least 32 words | 32 | every corner | extracted cells | C8 | met |
-| fixed_code | at least 32 words | 32 | tt | extracted cells | C8 | met |
-| read_energy | at most 4 pJ | 5.68 pJ | tt | extracted cells | C8 | missed, pending |
+| access_time | at most 5.0 ns | 1.965 ns | ss_cold | extracted cells | C9 | met |
+| bitline_split | at least 120 mV | 451.7 mV | ss_cold, worst of 30 | extracted cells | C9 | met |
+| sa_offset_sigma | at most 15 mV | 11.3 mV | tt, 30 samples | extracted cells | C9 | met |
+| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic (cell not drawn) | C9 | met |
+| write_time | at most 1.0 ns | 0.293 ns | fs_cold | extracted cells | C9 | met |
+| calibration_cycles | at most 16 | 7 | every corner | extracted cells | C9 | met |
+| checkerboard | at least 32 words | 32 | every corner | extracted cells | C9 | met |
+| fixed_code | at least 32 words | 32 | tt | extracted cells | C9 | met |
+| read_energy | at most 4 pJ | 5.68 pJ | tt | extracted cells | C9 | missed, pending |
 | model_agreement | at most 15% | none | tt | | | model not built, pending |
 | logic_bench, logic_reset | 0 | none | | | | not built, pending |
 | logic_setup_slack, logic_hold_slack, logic_route | | none | | | | flow not built, pending |
-| standby_leakage (stretch) | at most 1 uA | 42.3 uA | ff_hot | extracted cells | C8 | missed, printed only |
-| access_time_typical (stretch) | at most 3.5 ns | 1.353 ns | tt | extracted cells | C8 | met |
+| standby_leakage (stretch) | at most 1 uA | 42.3 uA | ff_hot | extracted cells | C9 | missed, printed only |
+| access_time_typical (stretch) | at most 3.5 ns | 1.353 ns | tt | extracted cells | C9 | met |
 
 The project's own rows check that the calibration decided, that the
 reference write took, and that each amplifier and the cell hold their
@@ -94,15 +95,15 @@ budgets. They are listed below.
 
 | row | bound | value | corner | run | status |
 |-----|-------|-------|--------|-----|--------|
-| calibration_search | the march's search saw a pass and a fail | 1 | every corner | C8 | met |
-| column_search | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C8 | met |
-| reference_write | reference cell below 0.2 vdd after its write | 1 | every corner | C8 | met |
-| column_reference_write | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C8 | met |
-| margin_threshold | 80 to 110 mV, nominal devices | 70.6 mV at ss_cold to 124.9 mV at ff_hot (93.3 at tt, 98.8 at sf_hot, 88.2 at fs_cold) | every corner | C8 | missed, pending |
-| margin_sigma | at most 4 mV | 5.77 mV | tt, 30 samples | C8 | missed, pending |
-| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C8 | met |
+| calibration_search | the march's search saw a pass and a fail | 1 | every corner | C9 | met |
+| column_search | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C9 | met |
+| reference_write | reference cell below 0.2 vdd after its write | 1 | every corner | C9 | met |
+| column_reference_write | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C9 | met |
+| margin_threshold | 80 to 110 mV, nominal devices | 70.6 mV at ss_cold to 124.9 mV at ff_hot (93.3 at tt, 98.8 at sf_hot, 88.2 at fs_cold) | every corner | C9 | missed, pending |
+| margin_sigma | at most 4 mV | 5.77 mV | tt, 30 samples | C9 | missed, pending |
+| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C9 | met |
 
-The march gives the figures below at each corner (C8, extracted cells).
+The march gives the figures below at each corner (C9, extracted cells).
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |--------|----|---------|--------|--------|---------|
@@ -123,7 +124,7 @@ tolerance, so they move by up to a third with the step and tolerance (R2)
 and only their size is meaningful.
 
 The column bench gives the splits below over 30 mismatch samples at the
-calibrated code (C8, extracted cells). Every sample saw a passing and a
+calibrated code (C9, extracted cells). Every sample saw a passing and a
 failing trial. Since the replica word-line gate was resized (design
 failure 3.12), the data split sigma at ss_cold is 14.9 mV where it was 81.3
 mV in the clean-clone run C5.
@@ -154,7 +155,7 @@ With the crossing code's split trimmed by a kit MIM capacitor on RBL until
 it just passes (G2), the margin amplifier's in-column threshold with nominal
 devices is 111 mV at tt, 85 mV at ss_cold, 138 mV at ff_hot, 112 mV at
 sf_hot and 96 mV at fs_cold, 8 to 18 mV above the offset bench's figures in
-C8, and over 30 samples at tt it spans 98 to 126 mV with a sigma of 7.0 mV.
+C9, and over 30 samples at tt it spans 98 to 126 mV with a sigma of 7.0 mV.
 One guard step from that crossing gives 374 to 449 mV of data split with
 nominal devices (ratio 2.51 to 4.07) and at least 312 mV over the 30
 samples at tt.
@@ -183,9 +184,9 @@ rewriting them. At the corner crossings (X1) every block row is met except
 the sense-enable delay (316 ps at ss, -40 C, 1.62 V) and the margin
 threshold (75 to 123 mV), and the offset search window gives no figure at
 the slow crossings. The planted layout fault, a sign-off fault of the sense
-amplifier's configuration, fails its LVS in C8.
+amplifier's configuration, fails its LVS in C9.
 
-The drawn cells and their own rows are listed below (C8, extracted).
+The drawn cells and their own rows are listed below (C9, extracted).
 
 | cell | size | DRC | LVS | row | value |
 |------|------|-----|-----|-----|-------|
