@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS  ?= build/records
 
 .PHONY: all build rtl netlists layout unit test column-codes energy-groups corner-crossings reset-near-edge power-up \
-        bit-swap bench-accuracy guard-directed write-path devices clean
+        bit-swap bench-accuracy guard-directed write-path setup-hold devices clean
 
 all: build
 	signoff sim signoff/sram32x8.toml march --corner $(CORNER)
@@ -141,6 +141,16 @@ write-path: build
 	  echo $$? > $(RECORDS)/write_path.status; \
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/write_path.txt; \
 	exit $$(cat $(RECORDS)/write_path.status)
+
+# Setup and hold of an input register against the clock pin, five corners; recorded, not in CI
+setup-hold: build
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); \
+	{ signoff sim records/setup_hold.toml setup_hold --samples 0 --at rising=0,1 --at hold=0,1 -j 2 \
+	      --out $(RECORDS)/setup_hold 2>&1; \
+	  echo $$? > $(RECORDS)/setup_hold.status; \
+	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/setup_hold.txt; \
+	exit $$(cat $(RECORDS)/setup_hold.status)
 
 # March, fixed and column at a halved step and a looser tolerance; recorded, not in CI
 # ONLY=variant reruns one variant and reads the others from their last logs.
