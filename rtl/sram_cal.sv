@@ -126,12 +126,20 @@ module sram_cal (
     // Input multiplexer
     // ------------------------------------------------------------------------
 
-    assign addr     = hold ? addr_in : 5'd0;
-    assign din      = hold ? din_in  : 8'h00;
-    assign we       = user ? we_in   : 1'b0;
-    assign code     = code_q;
-    assign ref_we   = ref_we_q;
-    assign cal      = cal_q;
-    assign cal_done = user;
+    // Reset also forces the outputs directly. In simulation a register takes
+    // its asynchronous reset only on an edge of reset or of its own clock, so
+    // a reset held from time 0 left the outputs unknown at the first rising
+    // edge.
+    logic select, enable;
+    assign select = hold || reset;
+    assign enable = user && !reset;
+
+    assign addr     = select ? addr_in : 5'd0;
+    assign din      = select ? din_in  : 8'h00;
+    assign we       = enable ? we_in   : 1'b0;
+    assign code     = reset ? 3'd0 : code_q;
+    assign ref_we   = ref_we_q && !reset;
+    assign cal      = cal_q && !reset;
+    assign cal_done = enable;
 
 endmodule
