@@ -152,6 +152,24 @@ bench-accuracy: build
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/accuracy.txt; \
 	exit $$(cat $(RECORDS)/accuracy.status)
 
+# ----------------------------------------------------------------------------
+# Controller logic
+# ----------------------------------------------------------------------------
+
+.PHONY: logic logic-cases flow
+
+# Logic bench around the model and reset test, both in Icarus
+logic:
+	$(PYTHON) benches/logic/run.py
+
+# Parameter files of the logic bench cases, from the model's nominal values
+logic-cases:
+	$(PYTHON) benches/logic/cases.py
+
+# Stock sky130hd flow of sram_cal, then slow and fast timing after route
+flow:
+	flow/run.sh
+
 # Transistors of the macro from its schematic netlists
 devices:
 	$(PYTHON) spice/levels/count_devices.py
