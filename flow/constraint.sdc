@@ -15,14 +15,18 @@ set core_inputs [get_ports {addr[*] din[*] we code[*] ref_we cal}]
 # 0.6 ns of that setup for itself, leaving 0.4 ns for the core's registers.
 set_input_delay -clock clk -max 9.0 $user_inputs
 set_input_delay -clock clk -min 0.3 $user_inputs
+
+# Reset
 set_input_delay -clock clk -max 0.0 [get_ports reset]
 set_input_delay -clock clk -min 0.0 [get_ports reset]
 
 # Margin result
 # margin_ok is taken as valid 3.0 ns after the rising edge, 1 ns later than
-# the slowest access to dout measured on the macro (1.965 ns at ss_cold),
-# which also includes the output stage. The precharge that follows the
-# falling edge clears it, taken as no sooner than 0.2 ns after that edge.
+# the slowest access to dout of the macro (1.965 ns at ss_cold in the march
+# of clean-clone run C9, extracted cells), which also includes the output
+# stage. The precharge that follows the falling edge clears it, taken as no
+# sooner than 0.2 ns after that edge. Neither figure comes from a simulation
+# of the core.
 set_input_delay -clock clk -max 3.0 [get_ports margin_ok]
 set_input_delay -clock clk -clock_fall -min 0.2 -add_delay [get_ports margin_ok]
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# run.sh : sram_cal through the stock flow, then timing and route checks
+# run.sh : stock flow of sram_cal, then timing and route checks
 # ============================================================================
 
 set -euo pipefail
