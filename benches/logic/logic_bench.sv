@@ -231,7 +231,7 @@ module logic_bench;
             repeat (2) @(negedge clk);
             release_and_calibrate($sformatf("reset %0.1f ns before a write", advances[k]));
             if (!either[target])
-                fail($sformatf("the write to word %0d was not seen under reset", target));
+                fail($sformatf("word %0d not marked as written under reset", target));
             read_all();
             all_known();
         end

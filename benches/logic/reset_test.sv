@@ -14,15 +14,15 @@ module reset_lane #(
     localparam real PERIOD = 10.0;
     localparam int  PHASES = 10;
 
-    // Reset advance against a rising edge and release point after a rise, ns
+    // Assertion from its rising edge (negative ahead of it) and release after a rise, ns
     real assert_phase  [PHASES] = '{-1.0, -0.5, -0.1, 0.0, 0.1, 2.5, 5.0, 5.1, 7.5, 9.9};
     real release_phase [PHASES] = '{7.5, 5.0, 0.0, 2.5, 9.9, 5.1, 7.5, 0.1, 5.0, 7.5};
 
-    logic       clk   = CLOCK_HIGH;
-    logic       reset = RESET_AT_0;
-    logic [4:0] addr_in = '0;
-    logic [7:0] din_in  = '0;
-    logic       we_in   = 1'b0;
+    logic       clk       = CLOCK_HIGH;
+    logic       reset     = RESET_AT_0;
+    logic [4:0] addr_in   = '0;
+    logic [7:0] din_in    = '0;
+    logic       we_in     = 1'b0;
     logic       margin_ok = 1'b0;
 
     logic [4:0] addr;
@@ -57,7 +57,7 @@ module reset_lane #(
     // ------------------------------------------------------------------------
 
     // Pins change 2 ns after each rise, inside the 1.0 ns / 0.3 ns window
-    int unsigned seed = 32'd2026 + LANE;
+    int seed = 2026 + LANE;
 
     always @(posedge clk) begin
         #2.0;
