@@ -28,3 +28,7 @@ export PLACE_DENSITY    = 0.60
 # buffers of their own. Two port buffers took 0.4 ns of the 0.6 ns that the
 # address and data pass-through may use at the slow corner.
 export DONT_BUFFER_PORTS = 1
+
+# One thread. On a block this small the flow took five times the CPU on
+# eight threads for the same slack, and the machine is shared with ngspice.
+export NUM_CORES = 1
