@@ -310,3 +310,26 @@ cell is said to be extracted.
    an asymmetry of the drawing causes the difference is not traced yet, and
    the row is listed.
 
+
+5 Controller
+============
+
+5.1 Outputs unknown with reset held from power-up
+   The Icarus reset test held reset high from time 0 with the clock starting
+   low, and code, ref_we, cal and cal_done were still unknown at the first
+   rising edge. The registers take their asynchronous reset only on an edge
+   of reset or of the clock, and neither comes before that rising edge. The
+   outputs are now also forced by reset itself, to the values the registers
+   reset to, so nothing changes once the registers have been reset. The
+   march and the column bench at tt gave the same figures after the change.
+
+5.2 Controller timing in the stock flow
+   With margin_ok taken as valid 3.5 ns after the rising edge, hold repair
+   could not place a delay buffer without breaking setup, and hold ended at
+   -0.019 ns. The constraint now takes margin_ok valid 3.0 ns after the
+   rising edge and cleared no sooner than 0.2 ns after the falling edge.
+   Both values are assumptions of the constraint, and no bench measures
+   them at the macro's pins yet. With port buffers on the
+   controller's pins, the address and data pass-through missed its 0.6 ns
+   budget at the slow corner by 0.24 ns, so the pins get no buffers, as the
+   controller sits against the core inside the macro.
