@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import plan as plans  # noqa: E402
 import snm  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
@@ -252,20 +253,20 @@ def plot_sweep(plt, record, out):
     for temp in SWEEP_TEMP:
         access = [points[(vdd, temp)]["access_ns"] for vdd in SWEEP_VDD]
         axis.plot(SWEEP_VDD, access, marker="o", ms=4, label=f"{temp:g} C")
-        for vdd, value in zip(SWEEP_VDD, access):
-            values = points[(vdd, temp)]
-            axis.annotate(f"code {values['code']:.0f}, {values['words_ok']:.0f} ok", (vdd, value),
-                          xytext=(4, 3), textcoords="offset points", fontsize=6, color="0.35")
-    axis.axhline(maximum, color="0.2", ls="--", lw=0.8)
-    axis.annotate(f"access_time limit {maximum:g} ns", (SWEEP_VDD[0], maximum), xytext=(0, -10),
-                  textcoords="offset points", fontsize=7)
+    codes = sorted({int(values["code"]) for values in points.values()})
+    words = sorted({int(values["words_ok"]) for values in points.values()})
+    worst = max(values["access_ns"] for values in points.values())
     axis.set_xlabel("vdd (V)")
     axis.set_ylabel("clock rise to valid dout (ns)")
     axis.set_title("Access time, short read at the tt process", fontsize=10)
+    axis.text(0.98, 0.97, f"calibrated code {', '.join(map(str, codes))}\n"
+              f"words read back {', '.join(map(str, words))} of {len(plans.SLOW)}\n"
+              f"access_time limit {maximum:g} ns", transform=axis.transAxes,
+              ha="right", va="top", fontsize=8)
     axis.set_xticks(SWEEP_VDD)
-    axis.set_ylim(0, maximum * 1.1)
+    axis.set_ylim(0, worst * 1.3)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8, loc="center right")
+    axis.legend(fontsize=8, loc="lower left")
     footer(figure, source_of("signoff/sram32x8.toml"), "make access-sweep", record, text)
     figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(out, dpi=100)
