@@ -149,3 +149,25 @@ def test_straight_curves_have_no_square():
     curves = plots.read_curves(text("curves_short.txt"), corners=["tt"])
     with pytest.raises(plots.RecordError):
         plots.largest_squares(curves["tt"]["qb_of_q"], curves["tt"]["q_of_qb"])
+
+
+# ----------------------------------------------------------------------------
+# Limits and sources
+# ----------------------------------------------------------------------------
+
+def test_limits_and_drawn_cells_come_from_the_configuration():
+    assert plots.limit("access_time", "max") == 5.0
+    assert plots.limit("bitline_split", "min") == 120.0
+    with pytest.raises(plots.RecordError):
+        plots.limit("access_time", "min")
+    with pytest.raises(plots.RecordError):
+        plots.limit("no_such_row", "max")
+    assert sorted(plots.drawn_cells("signoff/sram32x8.toml")) == \
+        ["precharge", "replica_column", "sae_gen", "sense_amp"]
+    assert plots.drawn_cells("signoff/sram32x8.limits.toml") == []
+    assert plots.source_of("signoff/sram32x8.limits.toml") == "Schematic"
+
+
+def test_run_line_is_read_from_the_record():
+    assert plots.run_line(text("sweep_ok.txt")) == "run 2026-01-01 00:00 UTC on commit 0000000"
+    assert plots.run_line(text("codes_ok.txt")) is None
