@@ -206,6 +206,10 @@ def footer(figure, source, command, record, text):
                 fontsize=7, color="0.3", va="bottom")
 
 
+def save(figure, out, record):
+    figure.savefig(out, dpi=100, metadata={"Software": PLOTTER, "Source": record})
+
+
 def source_of(config):
     cells = drawn_cells(config)
     if not cells:
@@ -241,7 +245,7 @@ def plot_codes(plt, record, out):
     footer(figure, source_of("records/column_codes.toml") + ", nominal devices, forced codes",
            "make column-codes", record, text)
     figure.tight_layout(rect=(0, 0.08, 1, 1))
-    figure.savefig(out, dpi=100)
+    save(figure, out, record)
     plt.close(figure)
 
 
@@ -269,7 +273,7 @@ def plot_sweep(plt, record, out):
     axis.legend(fontsize=8, loc="lower left")
     footer(figure, source_of("signoff/sram32x8.toml"), "make access-sweep", record, text)
     figure.tight_layout(rect=(0, 0.1, 1, 1))
-    figure.savefig(out, dpi=100)
+    save(figure, out, record)
     plt.close(figure)
 
 
@@ -297,7 +301,7 @@ def plot_butterflies(plt, record, out):
     footer(figure, "Schematic bitcell, nominal devices, read condition (both bitlines and the "
            "word line at vdd)", "make snm-curves", record, text)
     figure.tight_layout(rect=(0, 0.12, 1, 1))
-    figure.savefig(out, dpi=100)
+    save(figure, out, record)
     plt.close(figure)
 
 
