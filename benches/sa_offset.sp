@@ -20,10 +20,11 @@ sa_offset: sense amplifier offset and margin threshold on a loaded column
 
 * Row 0 reads a 0 onto bl and row 1 a 1 onto blb. For the offset, row 0
 * opens at a fixed time and trim moves row 1 across it. For the margin,
-* trim moves row 0 alone, so bl slopes through the decision as in a
-* calibration read.
-.param t_open_a = {margin > 0.5 ? t_sae + 30p - trim*300p : t_sae - 110p}
-.param t_open_b = {margin > 0.5 ? 5n : t_sae - 210p + trim*200p}
+* one row opens alone, so a bitline slopes through the decision as in a
+* calibration read: row 1 below a trim of 0.5 and row 0 above it. A
+* threshold of the wrong sign is then measured instead of lost.
+.param t_open_a = {margin > 0.5 ? (trim > 0.5 ? t_sae + 30p - (2*trim - 1)*300p : 5n) : t_sae - 110p}
+.param t_open_b = {margin > 0.5 ? (trim < 0.5 ? t_sae + 30p - (1 - 2*trim)*300p : 5n) : t_sae - 210p + trim*200p}
 
 * supplies
 vdd   vdd  0 {vdd}
@@ -202,7 +203,7 @@ xld7   vdd vss sae ld_o7 ld_b7 vdd vss sense_amp
 set num_threads = 1
 
 * The first two reads check that the ends of the range decide opposite
-* ways, then the range is halved ten times. A missing measure, or an end
+* ways, then the range is halved ten times (eleven for the margin). A missing measure, or an end
 * read with neither or both outputs high, ends the search with no figure.
 let lo       = 0
 let hi       = 1
@@ -211,8 +212,9 @@ let split_hi = 0
 let failed   = 0
 set figure_name = offset_mv
 let step     = 0
+let steps    = 12
 
-while step < 12
+while step < steps
   let target = (lo + hi)/2
   if step = 0
     let target = 0
@@ -227,6 +229,8 @@ while step < 12
   let vh = v(half)[0]
   let mode = v(mode_level)[0]
   if mode > 0.5
+    * the margin range spans both signs, so one more halving keeps the step
+    let steps = 13
     set figure_name = margin_mv
     let in_split = v(msblb) - v(msbl)
     let dec_out  = v(mout)
