@@ -24,6 +24,9 @@ module model_params;
         string line, name, number, extra, tail;
         real   value;
 
+        names.delete();
+        values.delete();
+        taken.delete();
         source = path;
         file = $fopen(path, "r");
         if (file == 0)
@@ -122,11 +125,7 @@ module sram_core_model (
     real split_mv, ref_split_mv, access_ns, open_ps;
     int  read_code;
 
-    initial begin
-        string path;
-
-        if (!$value$plusargs("params=%s", path))
-            $fatal(1, "model: no +params=FILE given");
+    task automatic load(input string path);
         params.load(path);
 
         clock_q = params.take("clock_q_ps");
@@ -163,6 +162,23 @@ module sram_core_model (
 
         if (resolve_split <= 0.0 || margin_overdrive <= 0.0)
             $fatal(1, "model: resolve_split_mv and margin_overdrive_mv must be positive");
+    endtask
+
+    // A second file, if given, replaces every parameter at drift_ns, as a
+    // change of supply or temperature after calibration would.
+    initial begin
+        string path, drift_path;
+        real   drift_ns;
+
+        if (!$value$plusargs("params=%s", path))
+            $fatal(1, "model: no +params=FILE given");
+        load(path);
+        if ($value$plusargs("drift_params=%s", drift_path)) begin
+            if (!$value$plusargs("drift_ns=%f", drift_ns) || drift_ns <= 0.0)
+                $fatal(1, "model: +drift_params needs +drift_ns=TIME above 0");
+            #(drift_ns);
+            load(drift_path);
+        end
     end
 
     initial begin

@@ -171,3 +171,25 @@ def test_weak_cell_reads_wrong_below_offset(tmp_path, model):
     result = simulate(model, path)
     assert "expected d8 got d0" in result.stdout
     assert figures(result)["words_ok"] == 3
+
+
+def test_drift_file_replaces_parameters_after_calibration(tmp_path, model):
+    binary, plan_path = model
+    # a threshold that fails every trial, taken only after cal_done
+    drift = with_value(tmp_path, "margin_threshold_mv", 5000.0)
+    values = params.nominal()
+    values["margin_threshold_mv"] = 5000.0
+    values["sae_ps_4"] = 315.0
+    both = tmp_path / "both.params"
+    params.write(both, values, ["test case"])
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={NOMINAL}", f"+plan={plan_path}",
+                             f"+drift_params={both}", "+drift_ns=100"],
+                            capture_output=True, text=True, timeout=60)
+    found = figures(result)
+    base = figures(simulate(model, NOMINAL))
+    assert found["code"] == 4
+    assert found["access_ns"] - base["access_ns"] == pytest.approx(0.100, abs=0.002)
+    missing_time = subprocess.run(["vvp", "-n", str(binary), f"+params={NOMINAL}",
+                                   f"+plan={plan_path}", f"+drift_params={drift}"],
+                                  capture_output=True, text=True, timeout=60)
+    assert missing_time.returncode != 0 and "drift_ns" in missing_time.stdout
