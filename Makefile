@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS  ?= build/records
 
 .PHONY: all build rtl netlists layout unit test column-codes energy-groups corner-crossings reset-near-edge power-up \
-        bit-swap bench-accuracy guard-directed write-path devices clean
+        bit-swap bench-accuracy guard-directed write-path devices model-codes model-drift clean
 
 all: build
 	signoff sim signoff/sram32x8.toml march --corner $(CORNER)
@@ -151,6 +151,34 @@ bench-accuracy: build
 	  echo $$? > $(RECORDS)/accuracy.status; \
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/accuracy.txt; \
 	exit $$(cat $(RECORDS)/accuracy.status)
+
+# Calibrated code of the model over 1000 mismatch draws at five corners, its
+# parameters from the block decks at each corner and its spreads from 30
+# samples of the slope and offset benches at tt; recorded, not in CI
+model-codes: build
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); \
+	{ signoff sim records/model_codes.toml params --samples 0 -j 2 \
+	      --out $(RECORDS)/model_codes 2>&1; corners=$$?; \
+	  signoff sim records/model_codes.toml slope sa_offset --corner tt --samples 30 -j 2 \
+	      --out $(RECORDS)/model_codes_samples 2>&1; samples=$$?; \
+	  $(PYTHON) records/model_records.py codes --params $(RECORDS)/model_codes \
+	      --samples $(RECORDS)/model_codes_samples 2>&1; draws=$$?; \
+	  echo $$(( corners || samples || draws )) > $(RECORDS)/model_codes.status; \
+	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/model_codes.txt; \
+	exit $$(cat $(RECORDS)/model_codes.status)
+
+# Model calibrated at one end of supply and temperature and run at the other,
+# both ways; recorded, not in CI
+model-drift: build
+	@mkdir -p $(RECORDS)
+	@start=$$(date +%s); \
+	{ signoff sim records/model_drift.toml params --samples 0 -j 2 \
+	      --out $(RECORDS)/model_drift 2>&1; corners=$$?; \
+	  $(PYTHON) records/model_records.py drift --params $(RECORDS)/model_drift 2>&1; drift=$$?; \
+	  echo $$(( corners || drift )) > $(RECORDS)/model_drift.status; \
+	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/model_drift.txt; \
+	exit $$(cat $(RECORDS)/model_drift.status)
 
 # Transistors of the macro from its schematic netlists
 devices:
