@@ -32,7 +32,7 @@ FLOOR_MV = 120.0
 DRIFT_NS = 100.0
 READ = re.compile(r"^read (\d+) at \S+ ns: expected (\S+) got (\S+), access \S+ ns, "
                   r"split (\S+) mV, code (\d+)$", re.MULTILINE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]+) = (\S+)\s*$", re.MULTILINE)
+FIGURE = re.compile(r"^\s*([A-Za-z_]+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 class RecordError(RuntimeError):
