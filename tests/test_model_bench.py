@@ -98,7 +98,7 @@ def block_figures():
     for code in range(8):
         figures.update({f"trip_ps_{code}": 100.0 - code, f"sae_ps_{code}": 230.0,
                         f"cut_ps_{code}": 200.0})
-    for run, split in enumerate((50.0, 280.0, 560.0)):
+    for run, split in enumerate((10.0, 50.0, 280.0, 560.0)):
         figures[f"split_mv_{run}"] = split
         figures[f"resolve_ps_{run}"] = law(250.0, 50.0, 15.0, split)
         figures[f"margin_split_mv_{run}"] = split
@@ -118,6 +118,6 @@ def test_derive_gives_every_parameter():
 
 def test_derive_fails_without_margin_points():
     figures = block_figures()
-    del figures["margin_resolve_ps_2"]
+    del figures["margin_resolve_ps_3"]
     with pytest.raises(bench.BenchError):
         bench.derive(figures)

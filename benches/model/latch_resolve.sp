@@ -1,7 +1,7 @@
 latch_resolve: data and margin amplifier resolve time against the split
 
 * ============================================================================
-* latch_resolve.sp : amplifier resolve time at three splits
+* latch_resolve.sp : amplifier resolve time at four splits
 * ============================================================================
 
 * Run by benches/model/run.py, which includes the corner header and cells.
@@ -177,25 +177,28 @@ xld6   vdd vss sae ld_o6 ld_b6 vdd vss sense_amp
 .save v(half) v(sae) v(sbl) v(sblb) v(outb) v(out) v(msbl) v(msblb) v(margin_ok)
 
 * ----------------------------------------------------------------------------
-* Three word-line openings
+* Four word-line openings
 * ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
 
 let run = 0
-while run < 3
+while run < 4
   if run = 0
     alterparam trim = 60
   end
   if run = 1
-    alterparam trim = 95
+    alterparam trim = 90
   end
   if run = 2
-    alterparam trim = 150
+    alterparam trim = 130
+  end
+  if run = 3
+    alterparam trim = 200
   end
   reset
-  tran 1p 2.2n 0 2p
+  tran 1p 2.6n 0 2p
 
   let vh = v(half)[0]
   let data_split   = v(sblb) - v(sbl)

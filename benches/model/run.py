@@ -24,7 +24,7 @@ import params as model_params  # noqa: E402
 import plan as plans  # noqa: E402
 
 CODES = range(8)
-LATCH_RUNS = range(3)
+LATCH_RUNS = range(4)
 SMALLEST_SPLIT_MV = 20.0
 SMALLEST_OVERDRIVE_MV = 10.0
 
