@@ -172,7 +172,7 @@ bench-accuracy: build
 
 # Logic bench around the model and reset test, both in Icarus
 logic:
-	$(PYTHON) benches/logic/run.py
+	$(PYTHON) benches/logic/logic_run.py
 
 # Parameter files of the logic bench cases, from the model's nominal values
 logic-cases:

@@ -22,7 +22,7 @@ for folder in (ROOT / "model", ROOT / "benches", ROOT / "benches" / "model"):
 
 import params  # noqa: E402
 import plan as plans  # noqa: E402
-import run as bench  # noqa: E402
+import model_run as bench  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
 DRIFTS = [("low_cold", "high_hot"), ("high_hot", "low_cold"),

@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT
 
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
-import run  # noqa: E402
+import logic_run as run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 

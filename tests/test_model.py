@@ -18,7 +18,7 @@ for folder in (ROOT / "model", ROOT / "benches" / "model"):
 
 import params  # noqa: E402
 import plan as plans  # noqa: E402
-import run as bench  # noqa: E402
+import model_run as bench  # noqa: E402
 
 
 # ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ for folder in (ROOT / "model", ROOT / "benches" / "model"):
 
 import decks  # noqa: E402
 import params  # noqa: E402
-import run as bench  # noqa: E402
+import model_run as bench  # noqa: E402
 
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@ bitline_slope: data and reference split growth at the amplifier inputs
 * bitline_slope.sp : split growth of a data cell and of ref_cell
 * ============================================================================
 
-* Run by benches/model/run.py, which includes the corner header and cells.
+* Run by benches/model/model_run.py, which includes the corner header and cells.
 * Row 0 opens through its own driver and stays open, with SAE low, so both
 * splits grow at the cells' read currents into the loaded bitlines. Row 0 of
 * column 0 and ref_cell hold 0, every other cell on the read bitlines 1.

@@ -4,7 +4,7 @@ front_end: clock to address register, replica word line and data word line
 * front_end.sp : clock, register, decode and word-line launch
 * ============================================================================
 
-* Run by benches/model/run.py, which includes the corner header and cells.
+* Run by benches/model/model_run.py, which includes the corner header and cells.
 * One read at code 4 from row 12 to row 3: a1 and a2 rise, a3 and a4 fall.
 
 .param t_clock = 0.4n

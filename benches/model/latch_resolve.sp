@@ -4,7 +4,7 @@ latch_resolve: data and margin amplifier resolve time against the split
 * latch_resolve.sp : amplifier resolve time at four splits
 * ============================================================================
 
-* Run by benches/model/run.py, which includes the corner header and cells.
+* Run by benches/model/model_run.py, which includes the corner header and cells.
 * Row 0 reads a 0 onto bl for a time set by trim, and both amplifiers read
 * it behind their own muxes, the margin amplifier with cal high. Each run
 * prints the split at the data and margin inputs when sae crosses vdd/2 and

@@ -4,7 +4,7 @@ output_driver: amplifier output to dout pin, rising and falling
 * output_driver.sp : dout_latch and pin driver into its load
 * ============================================================================
 
-* Run by benches/model/run.py, which includes the corner header and cells.
+* Run by benches/model/model_run.py, which includes the corner header and cells.
 * A read of row 0 (a 0) with the output latch holding 1, then a read of
 * row 1 (a 1) with it holding 0, each on a split of several hundred mV. The
 * pin carries an inv_2 input and 15 fF of wire, as in the march.

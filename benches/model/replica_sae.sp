@@ -4,7 +4,7 @@ replica_sae: replica trip, sense enable and word-line cut at every code
 * replica_sae.sp : replica trip, sense enable and cut per code
 * ============================================================================
 
-* Run by benches/model/run.py, which includes the corner header and cells.
+* Run by benches/model/model_run.py, which includes the corner header and cells.
 * The replica bitline carries the whole of sae_gen, whose accelerator pulls
 * it down once trip starts to rise, so the trip, SAE and cut are timed in the
 * one circuit. The data word line opens through timing_ctl and sae_copy as

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# run.py : logic bench and reset test in Icarus
+# logic_run.py : logic bench and reset test in Icarus
 # ============================================================================
 
 import os
