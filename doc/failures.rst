@@ -112,6 +112,15 @@ cell is said to be extracted.
    so the budget needs about a quarter fewer points or cheaper ones, and
    the row is listed.
 
+2.9 Margin threshold of the wrong sign gave no figure
+   The threshold search moved only the row that reads the known 0, so it
+   covered splits from about 0 to 900 mV. A margin amplifier whose skew sat
+   on the wrong input, which passes every trial, then gave no figure at all
+   instead of a threshold near -95 mV. Below the middle of its range the
+   search now opens the other row alone, so it spans both signs, and takes
+   one more halving to keep its step. The threshold at tt moved from 93.3 to
+   93.6 mV.
+
 3 Read path
 ===========
 
@@ -335,3 +344,20 @@ cell is said to be extracted.
    controller's pins, the address and data pass-through missed its 0.6 ns
    budget at the slow corner by 0.24 ns, so the pins get no buffers, as the
    controller sits against the core inside the macro.
+
+6 Model
+=======
+
+6.1 Model splits above the transistors' at the end codes
+   The model grows the split linearly with the word line's open time, so at
+   codes 0 to 3 it gives 1047 mV of data split at tt where the forced-code
+   sweep K3 gives 854 mV, which saturates as the bitline falls. At code 6
+   the replica deck times the trip at 39 ps and the cut at 137 ps, where
+   the column waveforms show 28 ps and 117 ps, so the model gives 76 mV of
+   reference split against K3's 46 mV. A rerun with a 100 ps step cap and
+   device bypass gave the same deck figures, and the circuit difference was
+   not found. At fs_cold that extra split passes code 6 against a threshold
+   of 88 mV, and the model calibrates to code 5 where the transistors keep
+   code 4. At codes 4 and 5 the stage times lie within about 5 ps of the
+   column bench, and the access time at tt agrees within 0.1%. The
+   difference is listed.
