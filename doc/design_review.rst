@@ -72,7 +72,8 @@ results table of the README; "none yet" means no run covers it so far.
        no asynchronous reset.
      - ``make reset-near-edge``: reset 1.0, 0.5 and 0 ns before the write
        edge, all 31 other words kept and all 32 rewritten and read back, run
-       on the circuit before the drawn cells; the logic bench is not built
+       on the circuit before the drawn cells; the logic bench's reset cases
+       at 1.0, 0.5 and 0 ns before a write edge, on the model
    * - DR7
      - Reference rows 1 to 15 never written sit half-way at power-up and draw
        10 to 30 uA each.
@@ -117,7 +118,7 @@ results table of the README; "none yet" means no run covers it so far.
      - Controller hold margin into the core was near zero at the fast corner.
      - minor
      - Falling-edge launch gives half a cycle.
-     - march bench at ff_hot; flow hold slack not built yet
+     - march bench at ff_hot; ``logic_hold_slack`` of the routed controller
    * - m6
      - Standby with the clock stopped high leaves a write word line on.
      - minor
@@ -129,7 +130,8 @@ results table of the README; "none yet" means no run covers it so far.
      - minor
      - Code 0 is designed for at least 200 mV; the controller keeps code 0
        when no trial passes.
-     - none yet (logic bench not built)
+     - logic bench cases with no passing trial and with a margin latch that
+       never fires, both ending on code 0 on time
    * - m8
      - A ``ref_we`` cycle timed as a read ends its word line too early.
      - minor
@@ -139,7 +141,7 @@ results table of the README; "none yet" means no run covers it so far.
      - Drift of supply or temperature after calibration is not covered.
      - minor
      - Recorded model and column runs across the ranges.
-     - none yet
+     - ``make model-drift`` (D1), on the model
    * - m10
      - Bridges at a fixed 1.8 V leave receivers part-on at 1.98 V.
      - minor
@@ -175,7 +177,8 @@ results table of the README; "none yet" means no run covers it so far.
      - Sense enable into 80 to 90 fF in 80 ps was tight.
      - minor
      - Budget 110 ps.
-     - none yet (model bench not built)
+     - ``sense_enable_delay`` row of ``sae_gen`` (314 ps at ss_cold,
+       listed); the model bench's trip-to-SAE stage
 
 2 Cases from a second reading
 =============================

@@ -44,11 +44,19 @@ The four drawn cells (`precharge`, `replica_column`, `sae_gen` and
 `sense_amp`) are simulated from their extracted layouts, capacitance only,
 in every bench. Every other block is simulated from its schematic with
 estimated wire loads, so each figure below is marked "extracted cells" when
-it comes from a bench of the core. No figure comes from a model, because no
-model exists yet. The runs are named as follows.
+it comes from a bench of the core. Figures of the real-number model are
+marked "model". The datasheet, `doc/datasheet.rst`, gives the same figures
+by corner with their curves. The runs are named as follows.
 
 | run | command | date (UTC) |
 |-----|---------|------------|
+| C10 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit COMMIT_C10, that is `make test` with `signoff run` on every configuration | DATE_C10 |
+| M1 | `make model-codes` on commit COMMIT_M1, calibrated codes of the model over 1000 mismatch draws at each corner, spreads from 30 samples at tt | DATE_M1 |
+| D1 | `make model-drift` on commit 020efeb, the model calibrated at one end of supply and temperature and run at the other | 2026-12-25 07:57 |
+| A1 | `make access-sweep` on commit d594772, the short read at the tt process over supply and temperature | 2026-12-25 07:20 |
+| V1 | `make snm-curves` on commit d323af6, read butterflies at five corners, nominal devices | 2026-12-25 07:14 |
+| H1 | `make setup-hold` on the tree of commit e5250c3, setup and hold of an input register at five corners | 2026-12-25 07:34 |
+| X2 | `make corner-crossings` on commit 512c52c, block benches at the crossings of the ranges | 2026-12-25 08:03 |
 | C9 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit 76214df, the same as C8 on the final tree; every figure equal to C8, `make test` 41.9 minutes | 2026-12-25 06:17 |
 | C8 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit fcd9145, that is `make test` with `signoff run` on every configuration; verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8, every failed row on the pending list | 2026-12-25 04:58 |
 | C5 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit 6be8d0f, that is `make test` with `signoff run` on every configuration; verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8 | 2026-12-24 20:44 |
@@ -83,9 +91,12 @@ The rows of the specification are listed below with their worst figure.
 | checkerboard | at least 32 words | 32 | every corner | extracted cells | C9 | met |
 | fixed_code | at least 32 words | 32 | tt | extracted cells | C9 | met |
 | read_energy | at most 4 pJ | 5.68 pJ | tt | extracted cells | C9 | missed, pending |
-| model_agreement | at most 15% | none | tt | | | model not built, pending |
-| logic_bench, logic_reset | 0 | none | | | | not built, pending |
-| logic_setup_slack, logic_hold_slack, logic_route | | none | | | | flow not built, pending |
+| model_agreement | at most 15% | 0.08% (model 1.352 ns, transistors 1.351 ns) | tt | model against extracted cells | C10 | met |
+| logic_bench | 0 failures | 0 | none (Icarus) | logic with the model | C10 | met |
+| logic_reset | 0 unknown outputs | 0 | none (Icarus) | logic | C10 | met |
+| logic_setup_slack | at least 0 ns | 0.166 ns | slow sky130hd corner, 5% derate | routed controller | C10 | met |
+| logic_hold_slack | at least 0 ns | 0.102 ns | fast sky130hd corner, 5% derate | routed controller | C10 | met |
+| logic_route | 0 violations | 0 | | routed controller | C10 | met |
 | standby_leakage (stretch) | at most 1 uA | 42.3 uA | ff_hot | extracted cells | C9 | missed, printed only |
 | access_time_typical (stretch) | at most 3.5 ns | 1.353 ns | tt | extracted cells | C9 | met |
 
@@ -102,6 +113,7 @@ budgets. They are listed below.
 | margin_threshold | 80 to 110 mV, nominal devices | 70.6 mV at ss_cold to 124.9 mV at ff_hot (93.3 at tt, 98.8 at sf_hot, 88.2 at fs_cold) | every corner | C9 | missed, pending |
 | margin_sigma | at most 4 mV | 5.77 mV | tt, 30 samples | C9 | missed, pending |
 | read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C9 | met |
+| model_split | the model's data split at its calibrated code at least 120 mV | 585.4 mV at code 4 (transistors 594.5 mV) | tt | C10 | met |
 
 The march gives the figures below at each corner (C9, extracted cells).
 
@@ -183,8 +195,32 @@ recalibrates to code 4, keeps the 31 other words and reads back all 32 after
 rewriting them. At the corner crossings (X1) every block row is met except
 the sense-enable delay (316 ps at ss, -40 C, 1.62 V) and the margin
 threshold (75 to 123 mV), and the offset search window gives no figure at
-the slow crossings. The planted layout fault, a sign-off fault of the sense
-amplifier's configuration, fails its LVS in C9.
+the slow crossings. The rerun X2 on the current tree gives the same misses:
+316 ps of sense-enable delay at ss, -40 C, 1.62 V, a margin threshold of
+70.6 to 123.5 mV, and no offset figure at the three slow-NMOS crossings.
+
+The input register's setup time is 0.082 to 0.149 ns for rising data and
+0.091 to 0.228 ns for falling data over the five corners, and its hold time
+is negative at every corner, at most -0.025 ns (H1, schematic). Over supply
+and temperature at the tt process the short read's access time spans 1.098
+ns (1.98 V, -40 C) to 1.685 ns (1.62 V, 125 C), at code 4 everywhere (A1).
+
+The model calibrates to code 4 in 997 of 1000 draws at tt and in all 1000
+at ss_cold, ff_hot and sf_hot, and to code 5 in all 1000 at fs_cold, where
+the transistors keep code 4 (listed). No draw leaves less than 120 mV of
+data split or reads a word wrong (M1). Calibrated at one end of supply and
+temperature and run at the other, it keeps at least 258 mV of split (D1).
+
+Four planted faults are `[[fault]]` entries, each a patch in
+`tests/patches/` applied to a copy. The table gives what each one breaks and
+the check that catches it in C10.
+
+| fault | slip | caught by |
+|-------|------|-----------|
+| layout_unmirrored | the sense amplifier's latch PMOS row drawn as a copy instead of a mirror | LVS of `sense_amp` |
+| bitcell_widths_swapped | pull-down and access widths of the bitcell swapped | `read_snm` (4.0 mV worst of 30) |
+| margin_skew_reversed | the margin amplifier's low-threshold input on the wrong side; every trial passes and the guard keeps code 6 | `model_split` (78.8 mV, transistors 53.5 mV, both at code 6) |
+| guard_wrong_way | the controller's guard step taken as code + 1 | `logic_bench` (13 failures) |
 
 The drawn cells and their own rows are listed below (C9, extracted).
 
@@ -255,8 +291,24 @@ and each writes its printed result to `records/`, failures too.
 | `make bench-accuracy` | march, fixed and column at tt at half the step cap and at reltol 2e-3, beside the base run (`records/accuracy.txt`), or one variant with `ONLY=variant` |
 | `make guard-directed` | crossing trimmed onto the margin threshold, then one guard step, at five corners and over 30 samples at tt (`records/guard_directed.txt`) |
 | `make write-path` | word-line rise to cell flip of one column at five corners (`records/write_path.txt`) |
+| `make setup-hold` | setup and hold of an input register against the clock pin at five corners (`records/setup_hold.txt`) |
+| `make access-sweep` | the short read at the tt process over supply and temperature (`records/access_sweep.txt`) |
+| `make snm-curves` | read butterflies of the bitcell at five corners (`records/snm_curves.txt`) |
+| `make model-codes` | calibrated codes of the model over 1000 mismatch draws a corner (`records/model_codes.txt`) |
+| `make model-drift` | the model calibrated at one end of supply and temperature and run at the other (`records/model_drift.txt`) |
+| `make plots` | the datasheet's curves from the committed records and the drawn cells' pictures, in `doc/images/` (needs matplotlib and the klayout module) |
+| `make logic` | the controller's logic bench around the model and its reset test, in Icarus |
+| `make logic-cases` | the logic bench's parameter files, from the model's nominal values |
+| `make flow` | `sram_cal` through the stock OpenROAD flow on sky130hd, then slow and fast timing after route |
 | `make devices` | transistors of `sram_core` and `sram32x8` counted from the schematic netlists |
 | `.ci/run` | installs what the build uses, runs `make test` and prints `signoff/pending` |
+
+The controller is `rtl/sram_cal.sv`. Its self-checking logic bench and
+reset test are in `benches/logic/`, and `flow/run.sh` takes it through the
+stock OpenROAD flow with the settings in `flow/`. The flow's own `make lvs`
+fails as installed, so the routed controller has no LVS. The real-number
+model is `model/sram32x8_model.sv`, and the model bench in `benches/model/`
+runs its block decks, the model and a short transistor read of the macro.
 
 Circuits are in `spice/` (one leaf subcircuit a file) and `spice/levels/`
 (bit slice, reference slice, array, column, core and macro). The array, the
