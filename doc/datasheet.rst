@@ -571,7 +571,7 @@ The calibrated code over 1000 mismatch draws of the real-number model at
 each corner is listed below (M1, model). The draws take the cell current,
 reference cell current, data amplifier offset and margin threshold spreads
 from 30 samples of the slope and offset benches at tt (2.94%, 2.42%, 11.35
-mV and 5.77 mV), and apply them at every corner. Every draw reads back every
+mV and 5.79 mV), and apply them at every corner. Every draw reads back every
 word, and no draw leaves less than 120 mV of data split at its code. The
 model keeps code 5 at fs_cold, where the transistors keep code 4, because it
 overstates the split at code 6 (section 10).
@@ -587,34 +587,34 @@ overstates the split at code 6 (section 10).
      - worst split, mV
      - draws below 120 mV
    * - tt
-     - 997
-     - 3
+     - 998
+     - 2
      - 0
-     - 278.3
+     - 279.6
      - 0
    * - ss_cold
      - 1000
      - 0
      - 0
-     - 439
+     - 438.7
      - 0
    * - ff_hot
      - 1000
      - 0
      - 0
-     - 470
+     - 469.6
      - 0
    * - sf_hot
      - 1000
      - 0
      - 0
-     - 441
+     - 440.5
      - 0
    * - fs_cold
      - 0
      - 1000
      - 0
-     - 275
+     - 275.2
      - 0
 
 Calibrated at one end of supply and temperature and then operated at the

@@ -51,7 +51,7 @@ by corner with their curves. The runs are named as follows.
 | run | command | date (UTC) |
 |-----|---------|------------|
 | C10 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit COMMIT_C10, that is `make test` with `signoff run` on every configuration | DATE_C10 |
-| M1 | `make model-codes` on commit COMMIT_M1, calibrated codes of the model over 1000 mismatch draws at each corner, spreads from 30 samples at tt | DATE_M1 |
+| M1 | `make model-codes` started on commit 53ec2dd, calibrated codes of the model over 1000 mismatch draws at each corner, spreads from 30 samples at tt; its record names dedd15b, where the draws ran, and the commits between changed only documents, a fault entry and the pending list | 2026-12-25 09:10 to 10:05 |
 | D1 | `make model-drift` on commit 020efeb, the model calibrated at one end of supply and temperature and run at the other | 2026-12-25 07:57 |
 | A1 | `make access-sweep` on commit d594772, the short read at the tt process over supply and temperature | 2026-12-25 07:20 |
 | V1 | `make snm-curves` on commit d323af6, read butterflies at five corners, nominal devices | 2026-12-25 07:14 |
@@ -205,7 +205,7 @@ is negative at every corner, at most -0.025 ns (H1, schematic). Over supply
 and temperature at the tt process the short read's access time spans 1.098
 ns (1.98 V, -40 C) to 1.685 ns (1.62 V, 125 C), at code 4 everywhere (A1).
 
-The model calibrates to code 4 in 997 of 1000 draws at tt and in all 1000
+The model calibrates to code 4 in 998 of 1000 draws at tt and in all 1000
 at ss_cold, ff_hot and sf_hot, and to code 5 in all 1000 at fs_cold, where
 the transistors keep code 4 (listed). No draw leaves less than 120 mV of
 data split or reads a word wrong (M1). Calibrated at one end of supply and
