@@ -342,14 +342,14 @@ samples. Typical is tt with nominal devices or, for a spread, its sigma.
      - at most 63 (cell budget)
      - schematic, C10
    * - margin amplifier threshold, nominal, mV
-     - 70.6
-     - 93.3
+     - 70.1
+     - 93.6
      - 124.9
      - 80 to 110 (plan budget)
      - extracted cells, C10
    * - margin amplifier threshold sigma, mV
      -
-     - 5.77
+     - 5.79
      -
      - at most 4 (plan budget)
      - extracted cells, C10
@@ -780,7 +780,7 @@ run ends SIGNOFF OPEN.
        step of a low-threshold input device follows the firing current.
        Thirteen attempts are recorded.
    * - margin amplifier sigma (plan, at most 4 mV)
-     - 5.8 mV over 30 samples at tt (C10). Three attempts are recorded.
+     - 5.79 mV over 30 samples at tt (C10). Three attempts are recorded.
    * - sense amplifier resolve time (plan, at most 100 ps at tt)
      - 232.7 ps extracted at tt (C10). Three attempts are recorded.
    * - sense-enable delay (plan, at most 250 ps)

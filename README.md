@@ -50,7 +50,7 @@ by corner with their curves. The runs are named as follows.
 
 | run | command | date (UTC) |
 |-----|---------|------------|
-| C10 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit COMMIT_C10, that is `make test` with `signoff run` on every configuration | DATE_C10 |
+| C10 | `CI=true bash .ci/run` with an empty HOME in a fresh clone of commit dedd15b, that is `make test` with `signoff run` on every configuration; exit 0, verdicts PASS for precharge and replica_column, OPEN for sae_gen, sense_amp and sram32x8, every failed row on the pending list, all four planted faults caught; `make test` 64.3 minutes, with `make model-codes` sharing the machine for its first 11 minutes | 2026-12-25 09:54 |
 | M1 | `make model-codes` started on commit 53ec2dd, calibrated codes of the model over 1000 mismatch draws at each corner, spreads from 30 samples at tt; its record names dedd15b, where the draws ran, and the commits between changed only documents, a fault entry and the pending list | 2026-12-25 09:10 to 10:05 |
 | D1 | `make model-drift` on commit 020efeb, the model calibrated at one end of supply and temperature and run at the other | 2026-12-25 07:57 |
 | A1 | `make access-sweep` on commit d594772, the short read at the tt process over supply and temperature | 2026-12-25 07:20 |
@@ -82,23 +82,23 @@ The rows of the specification are listed below with their worst figure.
 
 | row | limit | value | corner | source | run | status |
 |-----|-------|-------|--------|--------|-----|--------|
-| access_time | at most 5.0 ns | 1.965 ns | ss_cold | extracted cells | C9 | met |
-| bitline_split | at least 120 mV | 451.7 mV | ss_cold, worst of 30 | extracted cells | C9 | met |
-| sa_offset_sigma | at most 15 mV | 11.3 mV | tt, 30 samples | extracted cells | C9 | met |
-| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic (cell not drawn) | C9 | met |
-| write_time | at most 1.0 ns | 0.293 ns | fs_cold | extracted cells | C9 | met |
-| calibration_cycles | at most 16 | 7 | every corner | extracted cells | C9 | met |
-| checkerboard | at least 32 words | 32 | every corner | extracted cells | C9 | met |
-| fixed_code | at least 32 words | 32 | tt | extracted cells | C9 | met |
-| read_energy | at most 4 pJ | 5.68 pJ | tt | extracted cells | C9 | missed, pending |
+| access_time | at most 5.0 ns | 1.965 ns | ss_cold | extracted cells | C10 | met |
+| bitline_split | at least 120 mV | 451.7 mV | ss_cold, worst of 30 | extracted cells | C10 | met |
+| sa_offset_sigma | at most 15 mV | 11.3 mV | tt, 30 samples | extracted cells | C10 | met |
+| read_snm | at least 120 mV | 236.4 mV | sf_hot, worst of 30 | schematic (cell not drawn) | C10 | met |
+| write_time | at most 1.0 ns | 0.293 ns | fs_cold | extracted cells | C10 | met |
+| calibration_cycles | at most 16 | 7 | every corner | extracted cells | C10 | met |
+| checkerboard | at least 32 words | 32 | every corner | extracted cells | C10 | met |
+| fixed_code | at least 32 words | 32 | tt | extracted cells | C10 | met |
+| read_energy | at most 4 pJ | 5.68 pJ | tt | extracted cells | C10 | missed, pending |
 | model_agreement | at most 15% | 0.08% (model 1.352 ns, transistors 1.351 ns) | tt | model against extracted cells | C10 | met |
 | logic_bench | 0 failures | 0 | none (Icarus) | logic with the model | C10 | met |
 | logic_reset | 0 unknown outputs | 0 | none (Icarus) | logic | C10 | met |
 | logic_setup_slack | at least 0 ns | 0.166 ns | slow sky130hd corner, 5% derate | routed controller | C10 | met |
 | logic_hold_slack | at least 0 ns | 0.102 ns | fast sky130hd corner, 5% derate | routed controller | C10 | met |
 | logic_route | 0 violations | 0 | | routed controller | C10 | met |
-| standby_leakage (stretch) | at most 1 uA | 42.3 uA | ff_hot | extracted cells | C9 | missed, printed only |
-| access_time_typical (stretch) | at most 3.5 ns | 1.353 ns | tt | extracted cells | C9 | met |
+| standby_leakage (stretch) | at most 1 uA | 42.3 uA | ff_hot | extracted cells | C10 | missed, printed only |
+| access_time_typical (stretch) | at most 3.5 ns | 1.353 ns | tt | extracted cells | C10 | met |
 
 The project's own rows check that the calibration decided, that the
 reference write took, and that each amplifier and the cell hold their
@@ -106,16 +106,16 @@ budgets. They are listed below.
 
 | row | bound | value | corner | run | status |
 |-----|-------|-------|--------|-----|--------|
-| calibration_search | the march's search saw a pass and a fail | 1 | every corner | C9 | met |
-| column_search | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C9 | met |
-| reference_write | reference cell below 0.2 vdd after its write | 1 | every corner | C9 | met |
-| column_reference_write | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C9 | met |
-| margin_threshold | 80 to 110 mV, nominal devices | 70.6 mV at ss_cold to 124.9 mV at ff_hot (93.3 at tt, 98.8 at sf_hot, 88.2 at fs_cold) | every corner | C9 | missed, pending |
-| margin_sigma | at most 4 mV | 5.77 mV | tt, 30 samples | C9 | missed, pending |
-| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C9 | met |
+| calibration_search | the march's search saw a pass and a fail | 1 | every corner | C10 | met |
+| column_search | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C10 | met |
+| reference_write | reference cell below 0.2 vdd after its write | 1 | every corner | C10 | met |
+| column_reference_write | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C10 | met |
+| margin_threshold | 80 to 110 mV, nominal devices | 70.1 mV at ss_cold to 124.9 mV at ff_hot (93.6 at tt, 99.4 at sf_hot, 88.2 at fs_cold) | every corner | C10 | missed, pending |
+| margin_sigma | at most 4 mV | 5.79 mV | tt, 30 samples | C10 | missed, pending |
+| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C10 | met |
 | model_split | the model's data split at its calibrated code at least 120 mV | 585.4 mV at code 4 (transistors 594.5 mV) | tt | C10 | met |
 
-The march gives the figures below at each corner (C9, extracted cells).
+The march gives the figures below at each corner (C10, extracted cells).
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |--------|----|---------|--------|--------|---------|
@@ -136,7 +136,7 @@ tolerance, so they move by up to a third with the step and tolerance (R2)
 and only their size is meaningful.
 
 The column bench gives the splits below over 30 mismatch samples at the
-calibrated code (C9, extracted cells). Every sample saw a passing and a
+calibrated code (C10, extracted cells). Every sample saw a passing and a
 failing trial. Since the replica word-line gate was resized (design
 failure 3.12), the data split sigma at ss_cold is 14.9 mV where it was 81.3
 mV in the clean-clone run C5.
@@ -222,7 +222,7 @@ the check that catches it in C10.
 | margin_skew_reversed | the margin amplifier's low-threshold input on the wrong side; every trial passes and the guard keeps code 6 | `model_split` (78.8 mV, transistors 53.5 mV, both at code 6) |
 | guard_wrong_way | the controller's guard step taken as code + 1 | `logic_bench` (13 failures) |
 
-The drawn cells and their own rows are listed below (C9, extracted).
+The drawn cells and their own rows are listed below (C10, extracted).
 
 | cell | size | DRC | LVS | row | value |
 |------|------|-----|-----|-----|-------|
@@ -233,18 +233,23 @@ The drawn cells and their own rows are listed below (C9, extracted).
 
 ![sense amplifier](doc/images/sense_amp.png)
 
-Run times of C8 are listed below. Device bypass (R2) brought the march at
+Run times of C10 are listed below. Device bypass (R2) brought the march at
 tt from about 23 to 17 CPU minutes, which still misses its run budget of 13
-minutes on one core (listed).
+minutes on one core (listed). In C10 the machine also ran the draws of
+`make model-codes` for its first 11 minutes, and the whole of `.ci/run`
+misses its 30-minute aim (listed).
 
 | bench | corners and samples | wall time per run | budget per run |
 |-------|---------------------|-------------------|----------------|
-| march | 5 corners, eight runs sharing eight cores | 16.3 (ff_hot, sf_hot) to 18.6 minutes (ss_cold); 17.5 at tt | 13 minutes on one core |
-| fixed | tt | 13.8 minutes | 60-minute time-out |
-| column | 3 corners x 30 samples | 38 to 75 s | 15-minute time-out |
-| sa_offset | the margin amplifier at 5 corners and over 30 samples at tt, the data amplifier over 30 samples at tt | 26 to 70 s | 6-minute time-out |
-| sram32x8 sign-off | whole | 38.5 minutes | about 30 minutes for all of `.ci/run` |
-| `make test` | build, unit tests and five configurations | 41.0 minutes | |
+| march | 5 corners, sharing eight cores with the column and offset runs | 23 to 26 minutes (C8, alone: 16.3 to 18.6) | 13 minutes on one core |
+| fixed | tt | 16 minutes (C8: 13.8) | 60-minute time-out |
+| column | 3 corners x 30 samples | 38 to 75 s (C8) | 15-minute time-out |
+| sa_offset | the margin amplifier at 5 corners and over 30 samples at tt, the data amplifier over 30 samples at tt | 26 to 70 s (C8) | 6-minute time-out |
+| model | tt: block decks, model and the short transistor read | 9 minutes (5.4 alone) | 16-minute time-out |
+| flow | once | about 1.3 minutes | 5-minute time-out |
+| logic | once | 2 s | 2-minute time-out |
+| sram32x8 sign-off | whole, with its three planted faults (7.9 minutes) | 61.4 minutes | about 30 minutes for all of `.ci/run` |
+| `make test` | build, unit tests and five configurations | 64.3 minutes | |
 
 Counted from the schematic netlists by `make devices`, the macro holds 2844
 transistors, 2724 in `sram_core` and 120 in the controller's kit output
