@@ -20,14 +20,8 @@ vcore  vdd  0 {vdd}
 vbench vddb 0 {vdd}
 vhalf  half 0 {vdd/2}
 
-* one amplifier's share of sae, as in sae_delay
-.subckt sae_load sae vdd vss
-xtail vss sae vss vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.363  as=0.725  pd=2.79 ps=5.58
-xpre1 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre2 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre3 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpre4 vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends sae_load
+* one amplifier's gate load on sae
+.include $ROOT/benches/sae_load.spice
 
 * ----------------------------------------------------------------------------
 * Clock and code through kit buffers
