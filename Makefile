@@ -196,14 +196,17 @@ access-sweep: build
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/access_sweep.txt; \
 	exit $$(cat $(RECORDS)/access_sweep.status)
 
-# Read butterfly of the bitcell at five corners, nominal devices; recorded, not in CI
+# Read butterfly of the bitcell at five corners, nominal devices, not in CI
+# The curves are sweep output, so they stay under build and only their plot
+# is committed.
 snm-curves: build
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/sram32x8.toml snm --samples 0 -j 2 --out $(RECORDS)/snm_curves
-	$(PYTHON) records/snm_curves.py $(RECORDS)/snm_curves/spec/snm --out records/snm_curves.txt
+	$(PYTHON) records/snm_curves.py $(RECORDS)/snm_curves/spec/snm --out $(RECORDS)/snm_curves.txt
 
-# Datasheet figures from the committed records, and the drawn cells' pictures
-plots: layout
+# Datasheet figures from the committed records and the butterfly curves, and
+# the drawn cells' pictures
+plots: layout snm-curves
 	$(PYTHON) doc/plots.py
 	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "plots: PYTHON_EXE with the klayout module is not set"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/plot_cell.py

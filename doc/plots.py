@@ -308,7 +308,7 @@ def plot_butterflies(plt, record, out):
 FIGURES = {
     "split_by_code": (plot_codes, "records/column_codes.txt"),
     "access_sweep": (plot_sweep, "records/access_sweep.txt"),
-    "snm_butterfly": (plot_butterflies, "records/snm_curves.txt"),
+    "snm_butterfly": (plot_butterflies, "build/records/snm_curves.txt"),
 }
 
 

@@ -51,7 +51,7 @@ def record(runs):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", help="folder holding one run folder per corner")
-    parser.add_argument("--out", default="records/snm_curves.txt")
+    parser.add_argument("--out", default="build/records/snm_curves.txt")
     args = parser.parse_args(argv)
     try:
         lines = record(args.runs)

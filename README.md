@@ -298,10 +298,10 @@ and each writes its printed result to `records/`, failures too.
 | `make write-path` | word-line rise to cell flip of one column at five corners (`records/write_path.txt`) |
 | `make setup-hold` | setup and hold of an input register against the clock pin at five corners (`records/setup_hold.txt`) |
 | `make access-sweep` | the short read at the tt process over supply and temperature (`records/access_sweep.txt`) |
-| `make snm-curves` | read butterflies of the bitcell at five corners (`records/snm_curves.txt`) |
+| `make snm-curves` | read butterflies of the bitcell at five corners, into `build/records/snm_curves.txt` (sweep output, not committed) |
 | `make model-codes` | calibrated codes of the model over 1000 mismatch draws a corner (`records/model_codes.txt`) |
 | `make model-drift` | the model calibrated at one end of supply and temperature and run at the other (`records/model_drift.txt`) |
-| `make plots` | the datasheet's curves from the committed records and the drawn cells' pictures, in `doc/images/` (needs matplotlib and the klayout module) |
+| `make plots` | the datasheet's curves from the committed records and the butterfly curves of `make snm-curves`, and the drawn cells' pictures, in `doc/images/` (needs matplotlib and the klayout module) |
 | `make logic` | the controller's logic bench around the model and its reset test, in Icarus |
 | `make logic-cases` | the logic bench's parameter files, from the model's nominal values |
 | `make flow` | `sram_cal` through the stock OpenROAD flow on sky130hd, then slow and fast timing after route |
