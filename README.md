@@ -104,16 +104,16 @@ The project's own rows check that the calibration decided, that the
 reference write took, and that each amplifier and the cell hold their
 budgets. They are listed below.
 
-| row | bound | value | corner | run | status |
-|-----|-------|-------|--------|-----|--------|
-| calibration_search | the march's search saw a pass and a fail | 1 | every corner | C10 | met |
-| column_search | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C10 | met |
-| reference_write | reference cell below 0.2 vdd after its write | 1 | every corner | C10 | met |
-| column_reference_write | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | C10 | met |
-| margin_threshold | 80 to 110 mV, nominal devices | 70.1 mV at ss_cold to 124.9 mV at ff_hot (93.6 at tt, 99.4 at sf_hot, 88.2 at fs_cold) | every corner | C10 | missed, pending |
-| margin_sigma | at most 4 mV | 5.79 mV | tt, 30 samples | C10 | missed, pending |
-| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | C10 | met |
-| model_split | the model's data split at its calibrated code at least 120 mV | 585.4 mV at code 4 (transistors 594.5 mV) | tt | C10 | met |
+| row | bound | value | corner | source | run | status |
+|-----|-------|-------|--------|--------|-----|--------|
+| calibration_search | the march's search saw a pass and a fail | 1 | every corner | extracted cells | C10 | met |
+| column_search | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | extracted cells | C10 | met |
+| reference_write | reference cell below 0.2 vdd after its write | 1 | every corner | extracted cells | C10 | met |
+| column_reference_write | the same, every sample | 1 in all 90 samples | tt, ss_cold, ff_hot | extracted cells | C10 | met |
+| margin_threshold | 80 to 110 mV, nominal devices | 70.1 mV at ss_cold to 124.9 mV at ff_hot (93.6 at tt, 99.4 at sf_hot, 88.2 at fs_cold) | every corner | extracted cells | C10 | missed, pending |
+| margin_sigma | at most 4 mV | 5.79 mV | tt, 30 samples | extracted cells | C10 | missed, pending |
+| read_snm_sigma | at most 63 mV | 15.3 mV | sf_hot, 30 samples | schematic (cell not drawn) | C10 | met |
+| model_split | the model's data split at its calibrated code at least 120 mV | 585.4 mV at code 4 (transistors 594.5 mV) | tt | model (transistors from extracted cells) | C10 | met |
 
 The march gives the figures below at each corner (C10, extracted cells).
 
