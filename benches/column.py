@@ -25,6 +25,18 @@ def split_at_enable(table, vdd, after):
     return split("xslice"), split("xref"), at
 
 
+def input_fall(table, at, window=0.5e-9):
+    """Fall (V) of each data amplifier input from the SAE crossing to `window` after it."""
+    time = table["time"]
+    if at + window > time[-1]:
+        raise measure.Missing("the run ends inside the window after sense enable")
+    fall = {}
+    for side in ("sbl", "sblb"):
+        wave = rawfile.vector(table, f"xcol.xslice.{side}")
+        fall[side] = rawfile.value_at(time, wave, at) - rawfile.value_at(time, wave, at + window)
+    return fall
+
+
 def figures(table, vdd):
     time = table["time"]
     calibration = measure.calibration(table, vdd, prefix="", code_prefix="i")
@@ -47,6 +59,10 @@ def figures(table, vdd):
     # The ratio is left out, not zeroed, when the reference did not split.
     if reference > 1e-3:
         out["split_ratio"] = data / reference
+    fall = input_fall(table, at)
+    out["sbl_fall_mv"] = fall["sbl"] * 1e3
+    out["sblb_fall_mv"] = fall["sblb"] * 1e3
+    out["input_fall_mv"] = max(fall.values()) * 1e3
     out["read_ok"] = int(read < vdd * 0.2)
     out["sae_ns"] = (at - edges[0]) * 1e9
     return out

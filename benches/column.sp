@@ -90,7 +90,8 @@ cw0  q 0 15f
 
 .save v(clk) v(reset) v(cal_done) v(q) v(margin_ok) v(ic0) v(ic1) v(ic2) v(iref_we)
 .save v(xcol.sae) v(xcol.xslice.sbl) v(xcol.xslice.sblb) v(xcol.xref.sbl) v(xcol.xref.sblb)
-.save v(xcol.q_r0c16)
+.save v(xcol.q_r0c16) v(xcol.bl0) v(xcol.blb0) v(xcol.refbl) v(xcol.refblb)
+.save v(xcol.rsel0_b) v(xcol.rsel_ref_b) v(xcol.wl0)
 
 .tran 100p 125n
 

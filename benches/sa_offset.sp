@@ -7,7 +7,8 @@ sa_offset: sense amplifier offset and margin threshold on a loaded column
 * margin = 0 puts sense_amp under test and prints offset_mv, margin = 1 puts
 * margin_sa under test with cal high and prints margin_mv. Both figures are
 * sblb minus sbl at the mux outputs when sae crosses vdd/2, at the trim where
-* the decision flips. input_skew is a series source in the sbl input, zero
+* the decision flips. The mux closes just after that crossing, so the inputs
+* float through the decision and take the latch's kick themselves. input_skew is a series source in the sbl input, zero
 * here, which only the search's own tests set.
 .param margin     = 0
 .param input_skew = 0
@@ -162,8 +163,24 @@ xbsel  sel_src vss vss vdd vdd sel_sa_b sky130_fd_sc_hd__buf_2
 xisel  sel_src vss vss vdd vdd sel_ms_b sky130_fd_sc_hd__inv_2
 xbcal  sel_ms_b vss vss vdd vdd cal sky130_fd_sc_hd__inv_2
 
+* read selects, closing both muxes at sae as in the column
+* The mode takes the place of a0, so each amplifier reads through a data
+* select with the other seven slices' pass gates on it. The reference
+* select is sized to close at the same time and stays unloaded here.
+xrsel  sel_sa_b sel_ms_b sae rsel_sa_b rsel_ms_b rsel_ref_b vdd vss read_sel
+xsl1   vdd vdd vdd vdd vdd vdd vdd vdd rsel_sa_b rsel_ms_b vss vss vdd vss col_mux
+xsl2   vdd vdd vdd vdd vdd vdd vdd vdd rsel_sa_b rsel_ms_b vss vss vdd vss col_mux
+xsl3   vdd vdd vdd vdd vdd vdd vdd vdd rsel_sa_b rsel_ms_b vss vss vdd vss col_mux
+xsl4   vdd vdd vdd vdd vdd vdd vdd vdd rsel_sa_b rsel_ms_b vss vss vdd vss col_mux
+xsl5   vdd vdd vdd vdd vdd vdd vdd vdd rsel_sa_b rsel_ms_b vss vss vdd vss col_mux
+xsl6   vdd vdd vdd vdd vdd vdd vdd vdd rsel_sa_b rsel_ms_b vss vss vdd vss col_mux
+xsl7   vdd vdd vdd vdd vdd vdd vdd vdd rsel_sa_b rsel_ms_b vss vss vdd vss col_mux
+cwsa   rsel_sa_b  0 5f
+cwms   rsel_ms_b  0 5f
+cwref  rsel_ref_b 0 2f
+
 * sense_amp with its output latch and pin load
-xmux   bl0 blb0 bl1 blb1 sbl sblb wbl wblb sel_sa_b vdd vss vss vdd vss col_mux
+xmux   bl0 blb0 bl1 blb1 sbl sblb wbl wblb rsel_sa_b vdd vss vss vdd vss col_mux
 vskew  sbl_in sbl dc {input_skew}
 xsa    sbl_in sblb sae out outb vdd vss sense_amp
 xdl    out outb q vdd vss dout_latch
@@ -175,7 +192,7 @@ cout   out  0 0.5f
 coutb  outb 0 0.5f
 
 * margin_sa, its outb driving margin_ok
-xmuxm  bl0 blb0 bl1 blb1 msbl msblb wbl wblb sel_ms_b vdd vss vss vdd vss col_mux
+xmuxm  bl0 blb0 bl1 blb1 msbl msblb wbl wblb rsel_ms_b vdd vss vss vdd vss col_mux
 vskewm msbl_in msbl dc {input_skew}
 xms    msbl_in msblb sae cal mout moutb vdd vss margin_sa
 cmsbl  msbl  0 1.5f

@@ -166,7 +166,7 @@ xslice4   lbl4a lblb4a lbl4b lblb4b pch_b a0q a0qb wsel0 wsel1 d4q d4qb wen_data
 xslice5   lbl5a lblb5a lbl5b lblb5b pch_b a0q a0qb wsel0 wsel1 d5q d5qb wen_data sae dout5 vdd 0 bit_slice
 xslice6   lbl6a lblb6a lbl6b lblb6b pch_b a0q a0qb wsel0 wsel1 d6q d6qb wen_data sae dout6 vdd 0 bit_slice
 xslice7   lbl7a lblb7a lbl7b lblb7b pch_b a0q a0qb wsel0 wsel1 d7q d7qb wen_data sae dout7 vdd 0 bit_slice
-xref      refbl refblb pch_b wsel_ref wen_ref sae 0 margin_ok vdd 0 ref_slice
+xref      refbl refblb pch_b 0 wsel_ref wen_ref sae 0 margin_ok vdd 0 ref_slice
 
 * wiring estimates, as in the core
 cw_bl0       bl0       0 6.40f

@@ -5,12 +5,16 @@
 .subckt col_mux bl0 blb0 bl1 blb1 sbl sblb wbl wblb rsel0_b rsel1_b wsel0 wsel1 vdd vss
 
 * read pass
-* 1.0 um charges the 24 fF amplifier input in under 0.1 ns, short against
-* the bitline split time, while adding little junction to the bitline.
-xr_bl0  sbl  rsel0_b bl0  vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-xr_blb0 sblb rsel0_b blb0 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-xr_bl1  sbl  rsel1_b bl1  vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-xr_blb1 sblb rsel1_b blb1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
+* The select now rises and falls on every read (closed at sae), so its
+* gate load is paid each time. 16 gates of 1.0/0.15 um at about 1.8 fF
+* each, 3 fF of read_sel drain and 5 fF of wire give 37 fF on rsel0_b or
+* rsel1_b, 0.12 pJ a read at 1.8 V. The amplifier input then trails the
+* bitline by about 0.2 V at sae at tt, and the reference input trails its
+* own by about 0.1 V, so the calibration sees the lag on both.
+xr_bl0  sbl  rsel0_b bl0  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xr_blb0 sblb rsel0_b blb0 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xr_bl1  sbl  rsel1_b bl1  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xr_blb1 sblb rsel1_b blb1 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * write pass
 * 1.0 um in series with write_driver flips a cell about 0.27 ns after the

@@ -138,7 +138,7 @@ crblb  refblb 0 6.4f
 
 * column 0 selected for read (rsel0_b low), writes off, sae low
 xslice0 bl0 blb0 bl1 blb1 pch_b 0 vdd 0 0 0 vdd 0 0 q0 vdd 0 bit_slice
-xref    refbl refblb pch_b 0 0 0 vdd margin_ok vdd 0 ref_slice
+xref    refbl refblb pch_b 0 0 0 0 vdd margin_ok vdd 0 ref_slice
 xql     q0 0 0 vddb vddb q_load sky130_fd_sc_hd__inv_2
 cq      q0 0 15f
 

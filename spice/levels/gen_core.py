@@ -20,6 +20,7 @@ WIRE = {
     "ck": 12, "ckb": 12, "pch_b": 1, "sae": 4.4, "cut_b": 5.5, "wlf": 1.7, "wlg_b": 8,
     "rwl": 4.8, "rbl": 2, "a0q": 5, "a0qb": 5, "wsel0": 5, "wsel1": 5,
     "wen_data": 5, "wl_en": 2, "wl_en_d": 2,
+    "rsel0_b": 5, "rsel1_b": 5, "rsel_ref_b": 2,
 }
 ROWB_WIRE = 1.0
 DATA_WIRE = 2.0
@@ -73,15 +74,16 @@ def netlist():
         "xreplica  rbl rwl pch_b c0q c0qb c1q c1qb c2q c2qb vdd vss replica_column",
         "xsae_gen  rbl pch_b sae cut_b wlf vdd vss sae_gen",
         "",
-        "* bit slices",
+        "* read selects and bit slices",
+        "xread_sel a0q a0qb sae rsel0_b rsel1_b rsel_ref_b vdd vss read_sel",
     ]
     for bit in range(BITS):
         even, odd = 2 * bit, 2 * bit + 1
         lines.append(
-            f"xslice{bit}   bl{even} blb{even} bl{odd} blb{odd} pch_b a0q a0qb wsel0 wsel1 "
+            f"xslice{bit}   bl{even} blb{even} bl{odd} blb{odd} pch_b rsel0_b rsel1_b wsel0 wsel1 "
             f"d{bit}q d{bit}qb wen_data sae q{bit} vdd vss bit_slice")
     lines += [
-        "xref      refbl refblb pch_b wsel_ref wen_ref sae cal margin_ok vdd vss ref_slice",
+        "xref      refbl refblb pch_b rsel_ref_b wsel_ref wen_ref sae cal margin_ok vdd vss ref_slice",
         "",
         "* wiring estimates",
     ]
@@ -131,14 +133,18 @@ def column():
         "xreplica  rbl rwl pch_b c0q c0qb c1q c1qb c2q c2qb vdd vss replica_column",
         "xsae_gen  rbl pch_b sae cut_b wlf vdd vss sae_gen",
         "",
-        "* one bit slice, reference slice",
-        "xslice    bl0 blb0 bl1 blb1 pch_b a0q a0qb wsel0 wsel1 vss vdd wen_data sae q vdd vss bit_slice",
-        "xref      refbl refblb pch_b wsel_ref wen_ref sae cal margin_ok vdd vss ref_slice",
+        "* read selects, one bit slice, reference slice",
+        "xread_sel a0q a0qb sae rsel0_b rsel1_b rsel_ref_b vdd vss read_sel",
+        "xslice    bl0 blb0 bl1 blb1 pch_b rsel0_b rsel1_b wsel0 wsel1 vss vdd wen_data sae q vdd vss bit_slice",
+        "xref      refbl refblb pch_b rsel_ref_b wsel_ref wen_ref sae cal margin_ok vdd vss ref_slice",
         "",
         "* the other seven amplifiers, as sense-enable load",
     ]
     for k in range(1, BITS):
         lines.append(f"xsaload{k}  vdd vdd sae nc_out{k} nc_outb{k} vdd vss sense_amp")
+    lines += ["", "* the other seven slices' read pass gates, as select load"]
+    for k in range(1, BITS):
+        lines.append(f"xselload{k} vdd vdd vdd vdd vdd vdd vdd vdd rsel0_b rsel1_b vss vss vdd vss col_mux")
     lines += ["", "* wiring estimates, as in the array and core"]
     for net in ("bl0", "blb0", "bl1", "blb1", "refbl", "refblb"):
         lines.append(f"cw_{net:<9} {net:<9} vss {BITLINE_FF_PER_CELL * ROWS:.2f}f")
@@ -161,7 +167,7 @@ GROUP = {
     "precharge": "bitline", "col_mux": "bitline", "write_driver": "bitline",
     "sae_gen": "sae", "sae_copy": "sae", "replica_column": "sae",
     "timing_ctl": "timing", "row_decoder": "wordline", "wl_driver": "wordline",
-    "sense_amp": "amp", "margin_sa": "amp", "dout_latch": "output", "input_reg": "register",
+    "read_sel": "bitline", "sense_amp": "amp", "margin_sa": "amp", "dout_latch": "output", "input_reg": "register",
 }
 GROUPS = ["bitline", "sae", "timing", "wordline", "amp", "output", "register"]
 

@@ -2,14 +2,15 @@
 * ref_slice.spice : reference column periphery with margin amplifier
 * ============================================================================
 
-.subckt ref_slice bl blb pch_b wsel wen sae cal margin_ok vdd vss
+.subckt ref_slice bl blb pch_b rsel_b wsel wen sae cal margin_ok vdd vss
 
 * precharge, dummy partner and mux
 * The dummy pair stands for the unselected column of a data slice, so the
-* amplifier inputs see the same junctions as on a data bit.
+* amplifier inputs see the same junctions as on a data bit. rsel_b closes
+* the read pass at sae, as on every data slice.
 xpre0  bl blb pch_b vdd vss                                     precharge
 xpre1  dbl dblb pch_b vdd vss                                   precharge
-xmux   bl blb dbl dblb sbl sblb wbl wblb vss vdd wsel vss vdd vss col_mux
+xmux   bl blb dbl dblb sbl sblb wbl wblb rsel_b vdd wsel vss vdd vss col_mux
 
 * known value 0 on the write driver
 xwd    vss vdd wen wbl wblb vdd vss                             write_driver
