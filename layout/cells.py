@@ -753,14 +753,14 @@ IMPLANT_CLEAR = 0.15          # implant edge to the nearest diffusion
 
 # width, length and fingers of each device, as in spice/sense_amp.spice
 SENSE_SIZE = {
-    "input":     (3.00, 0.50, 2),   # xin_a, xin_b
+    "input":     (2.00, 0.50, 2),   # xin_a, xin_b
     "dummy":     (0.50, 0.30, 1),   # xdm_a, xdm_b
-    "latch_n":   (3.00, 0.30, 2),   # xln_a, xln_b
-    "latch_p":   (1.50, 0.18, 2),   # xlp_a, xlp_b
+    "latch_n":   (2.50, 0.30, 2),   # xln_a, xln_b
+    "latch_p":   (1.00, 0.18, 2),   # xlp_a, xlp_b
     "precharge": (0.42, 0.15, 1),   # xpc_a, xpc_b, xpc_da, xpc_db
-    "tail_on":   (3.00, 0.15, 2),   # xon
-    "tail_en":   (2.50, 0.15, 2),   # xen
-    "out_p":     (1.00, 0.15, 1),   # xo_p, xob_p
+    "tail_on":   (2.00, 0.15, 2),   # xon
+    "tail_en":   (2.00, 0.15, 2),   # xen
+    "out_p":     (0.42, 0.15, 1),   # xo_p, xob_p
     "out_n":     (0.42, 0.15, 1),   # xo_n, xob_n
 }
 

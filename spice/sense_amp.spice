@@ -7,11 +7,20 @@
 
 .subckt sense_amp sbl sblb sae out outb vdd vss
 
+* Charge a read at tt, vdd 1.8 V, hand count before extraction
+*   falling latch node   12 fF   latch gates 7.8, output gates 1.1, drains 1.3, wire 2   39 fJ
+*   other latch node     12 fF   dips about 0.4 V before it recovers                     9 fJ
+*   da and db            2 x 2 fF  both fall to vss                                     13 fJ
+*   tail and mid         3.5 fF  about 1.1 V, from vdd less a threshold                  7 fJ
+*   rising output        3 fF    drains, dout_latch input, wire                          10 fJ
+* about 80 fJ, and the drawn wiring adds to it; sae's own gates are counted
+* with the sense-enable driver.
+
 * input pair
-* L=0.5 keeps the pair's own share of the offset near 5 mV. Each device is
-* drawn as two 1.5 um fingers.
-xin_a  da   sbl   tail vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.5  ad=0.870  as=0.870  pd=6.58 ps=6.58
-xin_b  db   sblb  tail vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.5  ad=0.870  as=0.870  pd=6.58 ps=6.58
+* 1.0 um^2 a device keeps the pair's own share of the offset near 6 mV.
+* Each device is drawn as two 1.0 um fingers.
+xin_a  da   sbl   tail vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.580  as=0.580  pd=4.58 ps=4.58
+xin_b  db   sblb  tail vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.580  as=0.580  pd=4.58 ps=4.58
 
 * dummy gates
 * They bring each input up to margin_sa's input while the bitlines split
@@ -26,10 +35,10 @@ xdm_b  vss  sblb  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  ad=0.145  as=0.
 * offset), because the input pair has little time to build a split on da
 * and db before the latch turns on. Its area is sized for the offset for
 * that reason. The P pair's share is below 0.03 and stays small.
-xln_a  a    ab    da   vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.3  ad=0.870  as=0.870  pd=6.58 ps=6.58
-xln_b  ab   a     db   vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.3  ad=0.870  as=0.870  pd=6.58 ps=6.58
-xlp_a  a    ab    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.18 ad=0.435  as=0.435  pd=3.58 ps=3.58
-xlp_b  ab   a     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.18 ad=0.435  as=0.435  pd=3.58 ps=3.58
+xln_a  a    ab    da   vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.3  ad=0.725  as=0.725  pd=5.58 ps=5.58
+xln_b  ab   a     db   vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.3  ad=0.725  as=0.725  pd=5.58 ps=5.58
+xlp_a  a    ab    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.18 ad=0.290  as=0.290  pd=2.58 ps=2.58
+xlp_b  ab   a     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.18 ad=0.290  as=0.290  pd=2.58 ps=2.58
 
 * precharge of latch and internal nodes
 * minimum size, to keep the load on sae small
@@ -40,15 +49,15 @@ xpc_db db   sae   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * tail
 * xon stands where margin_sa has its cal gate, so both amplifiers fire
-* alike. Gate width on sae is 2.5 um of xen plus 4 x 0.42 um of precharge.
-xon    tail vdd   mid  vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.870  as=0.435  pd=6.58 ps=3.29
-xen    mid  sae   vss  vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.363  as=0.725  pd=2.79 ps=5.58
+* alike. Gate width on sae is 2.0 um of xen plus 4 x 0.42 um of precharge.
+xon    tail vdd   mid  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.580  as=0.290  pd=4.58 ps=2.29
+xen    mid  sae   vss  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.290  as=0.580  pd=2.29 ps=4.58
 
 * outputs
-* the rising edge sets dout_latch, so the pull-up is the wider device
-xo_p   out  a     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.290  as=0.290  pd=2.58 ps=2.58
+* minimum size, since every gate on a and ab adds to the swinging charge
+xo_p   out  a     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xo_n   out  a     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xob_p  outb ab    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.290  as=0.290  pd=2.58 ps=2.58
+xob_p  outb ab    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xob_n  outb ab    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends sense_amp

@@ -265,6 +265,37 @@ def test_split_at_enable_fails_without_sense_enable():
         column.split_at_enable(table, VDD, 4e-9)
 
 
+def fall_table(sbl_fall, sblb_fall, enable_at=3e-9, stop=6e-9):
+    """Inputs flat until SAE at enable_at, then each falls by its amount over the next 1 ns."""
+    time = np.linspace(0, stop, 6001)
+    after = np.clip((time - enable_at) / 1e-9, 0, 1)
+    return {"time": time,
+            "v(xcol.xslice.sbl)": 1.2 - sbl_fall * after,
+            "v(xcol.xslice.sblb)": 1.7 - sblb_fall * after}
+
+
+def test_input_fall_known_answer_in_both_orders():
+    fall = column.input_fall(fall_table(0.4, 0.1), 3e-9)
+    assert fall["sbl"] == pytest.approx(0.2, abs=1e-3)
+    assert fall["sblb"] == pytest.approx(0.05, abs=1e-3)
+    fall = column.input_fall(fall_table(0.1, 0.4), 3e-9)
+    assert fall["sbl"] == pytest.approx(0.05, abs=1e-3)
+    assert fall["sblb"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_input_fall_sign_of_a_rise():
+    assert column.input_fall(fall_table(-0.2, 0.0), 3e-9)["sbl"] == pytest.approx(-0.1, abs=1e-3)
+
+
+def test_input_fall_fails_on_a_short_run_or_a_missing_node():
+    with pytest.raises(measure.Missing):
+        column.input_fall(fall_table(0.4, 0.1, stop=3.3e-9), 3e-9)
+    table = fall_table(0.4, 0.1)
+    del table["v(xcol.xslice.sblb)"]
+    with pytest.raises(rawfile.RawError):
+        column.input_fall(table, 3e-9)
+
+
 # ----------------------------------------------------------------------------
 # Post scripts
 # ----------------------------------------------------------------------------
