@@ -25,16 +25,27 @@ def split_at_enable(table, vdd, after):
     return split("xslice"), split("xref"), at
 
 
-def input_fall(table, at, window=0.5e-9):
-    """Fall (V) of each data amplifier input from the SAE crossing to `window` after it."""
+def fall_after(table, at, nodes, window=0.5e-9):
+    """Fall (V) of each node from the SAE crossing to `window` after it."""
     time = table["time"]
     if at + window > time[-1]:
         raise measure.Missing("the run ends inside the window after sense enable")
     fall = {}
-    for side in ("sbl", "sblb"):
-        wave = rawfile.vector(table, f"xcol.xslice.{side}")
-        fall[side] = rawfile.value_at(time, wave, at) - rawfile.value_at(time, wave, at + window)
+    for node in nodes:
+        wave = rawfile.vector(table, f"xcol.{node}")
+        fall[node] = rawfile.value_at(time, wave, at) - rawfile.value_at(time, wave, at + window)
     return fall
+
+
+def input_fall(table, at, window=0.5e-9):
+    """Fall (V) of each data amplifier input in the window after SAE."""
+    fall = fall_after(table, at, ("xslice.sbl", "xslice.sblb"), window)
+    return {"sbl": fall["xslice.sbl"], "sblb": fall["xslice.sblb"]}
+
+
+def bitline_fall(table, at, window=0.5e-9):
+    """Fall (V) of each bitline of the column read in the window after SAE."""
+    return fall_after(table, at, ("bl0", "blb0"), window)
 
 
 def figures(table, vdd):
@@ -63,6 +74,10 @@ def figures(table, vdd):
     out["sbl_fall_mv"] = fall["sbl"] * 1e3
     out["sblb_fall_mv"] = fall["sblb"] * 1e3
     out["input_fall_mv"] = max(fall.values()) * 1e3
+    bitlines = bitline_fall(table, at)
+    out["bl_fall_mv"] = bitlines["bl0"] * 1e3
+    out["blb_fall_mv"] = bitlines["blb0"] * 1e3
+    out["bitline_fall_mv"] = max(bitlines.values()) * 1e3
     out["read_ok"] = int(read < vdd * 0.2)
     out["sae_ns"] = (at - edges[0]) * 1e9
     return out

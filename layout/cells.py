@@ -13,8 +13,8 @@ import gdstk
 # Device sizes
 # ----------------------------------------------------------------------------
 
-PRECHARGE_PULLUP_W   = 1.00   # bitline pull-up
-PRECHARGE_EQUALIZE_W = 0.84   # bl to blb equalizer
+PRECHARGE_PULLUP_W   = 0.80   # bitline pull-up
+PRECHARGE_EQUALIZE_W = 0.60   # bl to blb equalizer
 GATE_L               = 0.15
 
 # ----------------------------------------------------------------------------

@@ -287,6 +287,15 @@ def test_input_fall_sign_of_a_rise():
     assert column.input_fall(fall_table(-0.2, 0.0), 3e-9)["sbl"] == pytest.approx(-0.1, abs=1e-3)
 
 
+def test_bitline_fall_known_answer():
+    table = fall_table(0.4, 0.1)
+    table["v(xcol.bl0)"] = table.pop("v(xcol.xslice.sblb)")
+    table["v(xcol.blb0)"] = table.pop("v(xcol.xslice.sbl)")
+    fall = column.bitline_fall(table, 3e-9)
+    assert fall["bl0"] == pytest.approx(0.05, abs=1e-3)
+    assert fall["blb0"] == pytest.approx(0.2, abs=1e-3)
+
+
 def test_input_fall_fails_on_a_short_run_or_a_missing_node():
     with pytest.raises(measure.Missing):
         column.input_fall(fall_table(0.4, 0.1, stop=3.3e-9), 3e-9)
