@@ -285,6 +285,48 @@ cell is said to be extracted.
    mV before). In the clean-clone run C8 all 90 samples at tt, ss_cold and
    ff_hot calibrated to code 4 with a pass and a fail in their search.
 
+3.13 Firing amplifier pulled the read bitlines
+   In the column at tt (nominal devices, code 4) both data amplifier inputs
+   fell by a further 241 and 327 mV in the 0.5 ns after SAE, and at code 7 the
+   bitlines swung 294 mV with no split. When the tail falls, the input
+   pair's gates follow their sources down through the channel, and with
+   the read mux open that charge came from the selected bitlines. The read
+   selects now pass through a small gate, read_sel, which raises both
+   selects while SAE is high, so the mux closes about 100 ps after SAE at
+   tt and opens again when SAE falls and precharge resumes. The reference
+   slice's mux closes through the same gate, sized for its smaller load.
+   In the column with nominal devices the read pair's high bitline now
+   falls 58 mV at ss_cold, 79 mV at tt and 100 mV at ff_hot in that
+   window, and the low one rises by 27 to 43 mV as the amplifier input
+   gives back the charge by which it trailed. The pass devices shrank from
+   3.0 to 1.0 um, because the selects now switch on every read. The fall
+   is within 0.1% at half the time step (tt).
+
+3.14 Amplifier inputs fall with the mux closed
+   With the mux closed the inputs float, and the same coupling from the
+   falling tail now lands on about 10 fF instead of on the bitline. At tt
+   sbl and sblb fall 384 and 450 mV in the 0.5 ns after SAE, more than the
+   241 and 327 mV they fell with the mux open. The charge stays on the
+   floating node and comes back when the tail rises with SAE low, so it
+   costs no bitline charge, but the inputs do not hold. Holding them would
+   need a tail that does not swing, which this latch cannot have without a
+   static current through the input pair while SAE is low. The column
+   bench prints both falls (sbl_fall_mv, sblb_fall_mv) and the row
+   bitline_hold bounds the bitline fall instead, because an input bound
+   would not separate an open mux from a closed one.
+
+3.15 Margin amplifier threshold moved with the mux closing
+   Closing the mux at SAE moved the margin amplifier's threshold down. The
+   offset bench gave 49.6 mV at tt with nominal devices, against 93.6 mV
+   with the mux open (run C10), and the directed column run of
+   make guard-directed gave an in-column threshold of 81.0 mV at tt,
+   against 111 mV in run G2, with a guard split of 400 mV and a step ratio
+   of 3.76. The cause is not traced. A likely one is that the
+   low-threshold sbl side turns on first as the tail falls, so its floating
+   input is pulled down further than sblb, which adds to a read of 0. The
+   other corners were not run. The margin amplifier itself was not
+   changed, and the row margin_threshold stays listed.
+
 4 Layout
 ========
 
