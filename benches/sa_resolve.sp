@@ -7,6 +7,7 @@ sa_resolve: sense amplifier decision on a 120 mV bitline split
 .include $ROOT/spice/bitcell.spice
 .include $ROOT/spice/precharge.spice
 .include $ROOT/spice/col_mux.spice
+.include $ROOT/spice/read_sel.spice
 .include $ROOT/spice/dout_latch.spice
 
 .param split    = 0.12
@@ -82,7 +83,21 @@ cbl   bl   vss 6.4f
 cblb  blb  vss 6.4f
 
 * column 0 selected for read, column 1 idle at vdd, write passes off
-xmux  bl blb vdd vdd sbl sblb wbl wblb vss vdd vss vss vdd vss col_mux
+* The select closes the mux at sae, as in the core, so the inputs float
+* through the decision. Seven more slices' pass gates load the selects.
+xrsel rsel_a0 vdd sae rsel0_b rsel1_b rsel_ref_b vdd vss read_sel
+vrsel rsel_a0 0 0
+xmux  bl blb vdd vdd sbl sblb wbl wblb rsel0_b rsel1_b vss vss vdd vss col_mux
+xsl1  vdd vdd vdd vdd vdd vdd vdd vdd rsel0_b rsel1_b vss vss vdd vss col_mux
+xsl2  vdd vdd vdd vdd vdd vdd vdd vdd rsel0_b rsel1_b vss vss vdd vss col_mux
+xsl3  vdd vdd vdd vdd vdd vdd vdd vdd rsel0_b rsel1_b vss vss vdd vss col_mux
+xsl4  vdd vdd vdd vdd vdd vdd vdd vdd rsel0_b rsel1_b vss vss vdd vss col_mux
+xsl5  vdd vdd vdd vdd vdd vdd vdd vdd rsel0_b rsel1_b vss vss vdd vss col_mux
+xsl6  vdd vdd vdd vdd vdd vdd vdd vdd rsel0_b rsel1_b vss vss vdd vss col_mux
+xsl7  vdd vdd vdd vdd vdd vdd vdd vdd rsel0_b rsel1_b vss vss vdd vss col_mux
+crsel0 rsel0_b    vss 5f
+crsel1 rsel1_b    vss 5f
+crselr rsel_ref_b vss 2f
 cwbl  wbl  vss 1f
 cwblb wblb vss 1f
 
