@@ -327,6 +327,21 @@ cell is said to be extracted.
    other corners were not run. The margin amplifier itself was not
    changed, and the row margin_threshold stays listed.
 
+3.16 Closing the read mux saved no bitline energy
+   The run with one supply per block group at tt, after the mux closing of
+   section 3.13, the amplifier resize and smaller precharge devices, gave
+   amplifiers 0.93 pJ (1.48 before), bitlines 0.85 pJ (0.65) and
+   registers 0.06 pJ (0.15), 5.12 pJ in all against 5.62. The march at tt
+   read 5.18 pJ. The read_sel gate and its selects are in the bitline
+   group and switch about 65 fF a read (0.21 pJ by count), so the
+   bitlines and precharge alone stayed near 0.64 pJ. The charge that the
+   firing amplifier drew from an open mux flowed back into the bitline when
+   the tail rose with SAE low, so it had cost little. The registers fell
+   because a0q no longer drives 16 pass gates of 3 um. The mux closing is
+   kept, because the split at the inputs is then frozen through the
+   decision and the bitlines hold, and its select load is the next place
+   to save.
+
 4 Layout
 ========
 
