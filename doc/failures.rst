@@ -338,9 +338,8 @@ cell is said to be extracted.
    firing amplifier drew from an open mux flowed back into the bitline when
    the tail rose with SAE low, so it had cost little. The registers fell
    because a0q no longer drives 16 pass gates of 3 um. The mux closing is
-   kept, because the split at the inputs is then frozen through the
-   decision and the bitlines hold, and its select load is the next place
-   to save.
+   kept, so the bitlines hold after SAE at the three corners run, and its
+   select load is the next place to save.
 
 4 Layout
 ========
