@@ -321,7 +321,8 @@ cell is said to be extracted.
    with the mux open (run C10), and the directed column run of
    make guard-directed gave an in-column threshold of 81.0 mV at tt,
    against 111 mV in run G2, with a guard split of 400 mV and a step ratio
-   of 3.76. The cause is not traced. A likely one is that the
+   of 3.76. Over 30 samples at tt the offset bench gave a spread of
+   7.05 mV, against 5.79 mV before. The cause is not traced. A likely one is that the
    low-threshold sbl side turns on first as the tail falls, so its floating
    input is pulled down further than sblb, which adds to a read of 0. The
    other corners were not run. The margin amplifier itself was not
