@@ -19,7 +19,9 @@ def figures(table, vdd):
     out = {}
     edges = rawfile.crossings(table["time"], rawfile.vector(table, "clk"), vdd / 2, True)
 
-    out.update(measure.calibration_figures(table, vdd, CORE))
+    # The code is read from the core's own registers, which the gated clock
+    # must have loaded with the final code.
+    out.update(measure.calibration_figures(table, vdd, CORE, code_prefix=f"{CORE}.", code_suffix="q"))
 
     results = measure.reads(table, plan, vdd, DOUT, edges)
     out["words_ok"] = measure.words_ok(results)

@@ -48,6 +48,7 @@ cw7 q7 0 15f
 .save v(clk) v(reset) v(cal_done) i(vmacro)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(xmacro.margin_ok) v(xmacro.ic0) v(xmacro.ic1) v(xmacro.ic2) v(xmacro.iref_we)
+.save v(xmacro.xcore.c0q) v(xmacro.xcore.c1q) v(xmacro.xcore.c2q)
 
 .control
 set num_threads=1

@@ -138,7 +138,7 @@ def standby_current(table, plan, source, window=10e-9):
     return rawfile.integral(time, supply_current(table, source), plan.stop - window, plan.stop) / window
 
 
-def calibration(table, vdd, trials=3, prefix="xmacro.", code_prefix="xmacro.i"):
+def calibration(table, vdd, trials=3, prefix="xmacro.", code_prefix="xmacro.i", code_suffix=""):
     """Edges from reset release to cal_done, the trial results and the code at the end."""
     time = table["time"]
     clock = rawfile.vector(table, "clk")
@@ -155,7 +155,7 @@ def calibration(table, vdd, trials=3, prefix="xmacro.", code_prefix="xmacro.i"):
     margin = rawfile.vector(table, f"{prefix}margin_ok")
     outcomes = [rawfile.value_at(time, margin, fall - 0.1e-9) > vdd / 2 for fall in falls[-trials:]]
     code = 0
-    for bit, name in enumerate(f"{code_prefix}c{bit}" for bit in range(3)):
+    for bit, name in enumerate(f"{code_prefix}c{bit}{code_suffix}" for bit in range(3)):
         code |= int(rawfile.vector(table, name)[-1] > vdd / 2) << bit
     # A search that never passed or never failed has decided nothing.
     passed = sum(outcomes)
@@ -163,9 +163,9 @@ def calibration(table, vdd, trials=3, prefix="xmacro.", code_prefix="xmacro.i"):
             "mixed": int(0 < passed < trials), "code": code}
 
 
-def calibration_figures(table, vdd, core):
+def calibration_figures(table, vdd, core, code_prefix="xmacro.i", code_suffix=""):
     """The macro's search figures in print order, as (name, value)."""
-    search = calibration(table, vdd)
+    search = calibration(table, vdd, code_prefix=code_prefix, code_suffix=code_suffix)
     return [
         ("cal_cycles", search["cycles"]),
         ("code", search["code"]),

@@ -121,6 +121,13 @@ module sram_core_model (
     int         access;
     int         falls;
 
+    // Gated register groups
+    logic [7:0] din_q;
+    logic [2:0] code_q;
+    logic       ref_we_q, cal_q;
+    logic       din_enable, code_enable;
+    int         code_loads;
+
     // Results of the last read, for benches
     real split_mv, ref_split_mv, access_ns, open_ps;
     int  read_code;
@@ -187,6 +194,7 @@ module sram_core_model (
         reference = 1'bx;
         access    = 0;
         falls     = 0;
+        code_loads = 0;
         for (int w = 0; w < 32; w++)
             memory[w] = 'x;
     end
@@ -230,17 +238,40 @@ module sram_core_model (
     always @(negedge clk)
         falls++;
 
+    // Each gate latches its enable while clk is low. The code group runs on
+    // cal or cal registered, so it takes the edge after cal falls, which
+    // loads the final code, and stops on the next.
+    always_latch
+        if (!clk) begin
+            din_enable  = we;
+            code_enable = cal | cal_q;
+        end
+
     always @(posedge clk) begin
         logic [4:0] a;
         logic [7:0] d;
         logic       w, r;
         logic [2:0] c;
 
+        if (din_enable === 1'b1)
+            din_q = din;
+        else if (din_enable !== 1'b0)
+            din_q = 'x;
+        if (code_enable === 1'b1) begin
+            code_q   = code;
+            ref_we_q = ref_we;
+            code_loads++;
+        end else if (code_enable !== 1'b0) begin
+            code_q   = 'x;
+            ref_we_q = 1'bx;
+        end
+        cal_q = cal;
+
         a = addr;
-        d = din;
+        d = din_q;
         w = we;
-        r = ref_we;
-        c = code;
+        r = ref_we_q;
+        c = code_q;
         access++;
 
         // The margin amplifier's result is cleared before every access. The

@@ -9,11 +9,17 @@
 * Clock tree
 * ----------------------------------------------------------------------------
 
-* 18 registers, the dummy register and about 12 fF of wire on each phase
-xckb_n ckb      clk      vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xckb_p ckb      clk      vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
-xck_n  ck       ckb      vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xck_p  ck       ckb      vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* Seven registers (a0 to a4, we, cal) and the dummy register. The din and
+* code groups have their own gated drivers in clock_gate.
+* Node by node at 1.2 fF per um of gate and 0.7 fF per um of drain: ck
+* carries 14.7 um of registers, 7.3 um of dummy, enable and precharge gates,
+* 12 fF of wire and 6 um of drain, 42 fF. ckb carries 16 um of registers and
+* dummy, the 6 um ck inverter, 12 fF of wire and 6 um of drain, 42 fF. Each read
+* moves 84 fF through 1.8 V, 0.27 pJ, against 160 fF with all 18 registers.
+xckb_n ckb      clk      vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xckb_p ckb      clk      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xck_n  ck       ckb      vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xck_p  ck       ckb      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Dummy decode path

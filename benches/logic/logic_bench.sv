@@ -146,7 +146,12 @@ module logic_bench;
             trials = {trials, dut.margin_ok === 1'b1 ? "1" : dut.margin_ok === 1'b0 ? "0" : "x"};
     end
 
-    always @(posedge cal_done) counting = 1'b0;
+    int loads_at_done;
+
+    always @(posedge cal_done) begin
+        counting      = 1'b0;
+        loads_at_done = dut.core.code_loads;
+    end
 
     always @(negedge cal_done)
         if (reset !== 1'b1) fail("cal_done fell with reset low");
@@ -194,6 +199,14 @@ module logic_bench;
             fail($sformatf("%s: code %0d, expected %0d", label, dut.cal_logic.code, expect_code));
         if (trials != expect_trials)
             fail($sformatf("%s: trials %s, expected %s", label, trials, expect_trials));
+
+        // the core's own code register takes one more edge, then stops
+        repeat (2) @(posedge clk);
+        if (dut.core.code_q !== expect_code[2:0])
+            fail($sformatf("%s: core register holds code %0d, expected %0d", label, dut.core.code_q, expect_code));
+        if (dut.core.code_loads - loads_at_done != 1)
+            fail($sformatf("%s: code group clocked %0d times after cal_done, expected 1", label,
+                           dut.core.code_loads - loads_at_done));
     endtask
 
     // ------------------------------------------------------------------------

@@ -20,7 +20,9 @@ WIRE = {
     "ck": 12, "ckb": 12, "pch_b": 1, "sae": 4.4, "cut_b": 5.5, "wlf": 1.7, "wlg_b": 8,
     "rwl": 4.8, "rbl": 2, "a0q": 5, "a0qb": 5, "wsel0": 5, "wsel1": 5,
     "wen_data": 5, "wl_en": 2, "wl_en_d": 2,
+    "ck_d": 6, "ckb_d": 6, "ck_c": 4, "ckb_c": 4,
 }
+DIN_CLOCK = ("ck_d", "ckb_d")
 ROWB_WIRE = 1.0
 DATA_WIRE = 2.0
 
@@ -30,6 +32,22 @@ def pins():
     data = " ".join(f"d{i}" for i in reversed(range(BITS)))
     out = " ".join(f"q{i}" for i in reversed(range(BITS)))
     return f"clk {address} {data} we c2 c1 c0 ref_we cal {out} margin_ok vdd vss"
+
+
+def registers(data=True):
+    """Input registers on their three clocks, and the gates of the two stopped groups."""
+    lines = []
+    if data:
+        lines.append("xgate_d   clk we vss ck_d ckb_d vdd vss clock_gate")
+    lines.append("xgate_c   clk cal calq ck_c ckb_c vdd vss clock_gate")
+    groups = [([f"a{i}" for i in range(5)] + ["we", "cal"], "ck ckb")]
+    if data:
+        groups.append(([f"d{i}" for i in range(BITS)], "ck_d ckb_d"))
+    groups.append((["c0", "c1", "c2", "ref_we"], "ck_c ckb_c"))
+    for names, clock in groups:
+        for name in names:
+            lines.append(f"xr_{name:<7} {name:<6} {clock} {name}q {name}qb vdd vss input_reg")
+    return lines
 
 
 def timing_path():
@@ -56,11 +74,9 @@ def netlist():
         f".subckt sram_core {pins()}",
         "",
         "* input registers",
-    ]
-    registers = [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(BITS)]
-    registers += ["we", "c0", "c1", "c2", "ref_we"]
-    for name in registers:
-        lines.append(f"xr_{name:<7} {name:<6} ck ckb {name}q {name}qb vdd vss input_reg")
+        "* din is clocked only when we is high, the code and ref_we until one",
+        "* rising edge after cal falls, so that edge loads the final code.",
+    ] + registers()
 
     lines += ["", "* timing, row decoder and word-line drivers"] + timing_path()
     lines += [
@@ -107,10 +123,8 @@ def column():
         "",
         ".subckt column clk a4 a3 a2 a1 a0 we c2 c1 c0 ref_we cal q margin_ok vdd vss",
         "",
-        "* input registers",
-    ]
-    for name in [f"a{i}" for i in range(5)] + ["we", "c0", "c1", "c2", "ref_we"]:
-        lines.append(f"xr_{name:<7} {name:<6} ck ckb {name}q {name}qb vdd vss input_reg")
+        "* input registers, the code group gated as in the core",
+    ] + registers(data=False)
     lines += ["", "* timing, decoder and word-line drivers as in the core"] + timing_path()
     lines += [
         "",
@@ -145,7 +159,8 @@ def column():
     for r in range(ROWS):
         lines.append(f"cw_wl{r:<7} wl{r:<7} vss {WORDLINE_FF_PER_CELL * (2 * BITS + 1):.2f}f")
     for net, femto in WIRE.items():
-        lines.append(f"cw_{net:<9} {net:<9} vss {femto}f")
+        if net not in DIN_CLOCK:
+            lines.append(f"cw_{net:<9} {net:<9} vss {femto}f")
     for r in range(ROWS):
         lines.append(f"cw_rowb{r:<5} rowb{r:<5} vss {ROWB_WIRE}f")
     lines += ["", ".ends column", ""]
@@ -162,6 +177,7 @@ GROUP = {
     "sae_gen": "sae", "sae_copy": "sae", "replica_column": "sae",
     "timing_ctl": "timing", "row_decoder": "wordline", "wl_driver": "wordline",
     "sense_amp": "amp", "margin_sa": "amp", "dout_latch": "output", "input_reg": "register",
+    "clock_gate": "timing",
 }
 GROUPS = ["bitline", "sae", "timing", "wordline", "amp", "output", "register"]
 
