@@ -1,10 +1,14 @@
-sae_delay: replica trip to sense enable and word-line cut
+sae_delay: replica trip to sense enable, word-line cut and copy delay
 
 * ============================================================================
 * sae_delay.sp : sense enable and cut from a replica discharge
 * ============================================================================
 
 .include $ROOT/spice/replica_column.spice
+.include $ROOT/spice/wl_driver.spice
+.include $ROOT/spice/timing_ctl.spice
+.include $ROOT/spice/tied_cell.spice
+.include $ROOT/spice/sae_copy.spice
 
 .param t_release = 0.3n
 .param t_launch  = 0.8n
@@ -65,47 +69,61 @@ xsa7  sae vdd vss sae_load
 xsa8  sae vdd vss sae_load
 csae  sae vss 6f
 
-* cut P of seventeen word-line drivers and the cut_b wire
-* The footer that cut_b also drives is part of sae_gen itself.
-xcp0  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp1  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp2  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp3  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp4  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp5  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp6  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp7  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp8  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp9  vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp10 vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp11 vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp12 vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp13 vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp14 vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp15 vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-xcp16 vdd cut_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-ccut  cut_b vss 8f
+* enables, with clk and wl_en_d held high so that only cut_b moves wlg_b
+xtim  vdd vss vss vss vdd cut_b ck ckb pch_t wl_en rwl_enb wlg_b wr
++     wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl
+ccut  cut_b vss 5f
+cwlg  wlg_b vss 8f
 
-* footer junctions of seventeen word-line drivers, each off with its
-* output gate high, and the wlf wire
-xwf0  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf1  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf2  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf3  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf4  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf5  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf6  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf7  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf8  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf9  wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf10 wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf11 wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf12 wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf13 wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf14 wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf15 wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwf16 wlf vss vdd vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwlf  wlf vss 4f
+* seventeen word-line drivers, row 0 selected and open
+* Row 0 carries its 17 cells and strap, the others are deselected, and the
+* replica driver loads rwl_enb only.
+xwl0   vss wlg_b wl0   vdd vss wl_driver
+xwl1   vdd wlg_b wl1   vdd vss wl_driver
+xwl2   vdd wlg_b wl2   vdd vss wl_driver
+xwl3   vdd wlg_b wl3   vdd vss wl_driver
+xwl4   vdd wlg_b wl4   vdd vss wl_driver
+xwl5   vdd wlg_b wl5   vdd vss wl_driver
+xwl6   vdd wlg_b wl6   vdd vss wl_driver
+xwl7   vdd wlg_b wl7   vdd vss wl_driver
+xwl8   vdd wlg_b wl8   vdd vss wl_driver
+xwl9   vdd wlg_b wl9   vdd vss wl_driver
+xwl10  vdd wlg_b wl10  vdd vss wl_driver
+xwl11  vdd wlg_b wl11  vdd vss wl_driver
+xwl12  vdd wlg_b wl12  vdd vss wl_driver
+xwl13  vdd wlg_b wl13  vdd vss wl_driver
+xwl14  vdd wlg_b wl14  vdd vss wl_driver
+xwl15  vdd wlg_b wl15  vdd vss wl_driver
+xrwl   vss rwl_enb rwl_d vdd vss wl_driver
+xrow0   vdd vdd wl0 vdd vss tied_cell
+xrow1   vdd vdd wl0 vdd vss tied_cell
+xrow2   vdd vdd wl0 vdd vss tied_cell
+xrow3   vdd vdd wl0 vdd vss tied_cell
+xrow4   vdd vdd wl0 vdd vss tied_cell
+xrow5   vdd vdd wl0 vdd vss tied_cell
+xrow6   vdd vdd wl0 vdd vss tied_cell
+xrow7   vdd vdd wl0 vdd vss tied_cell
+xrow8   vdd vdd wl0 vdd vss tied_cell
+xrow9   vdd vdd wl0 vdd vss tied_cell
+xrow10  vdd vdd wl0 vdd vss tied_cell
+xrow11  vdd vdd wl0 vdd vss tied_cell
+xrow12  vdd vdd wl0 vdd vss tied_cell
+xrow13  vdd vdd wl0 vdd vss tied_cell
+xrow14  vdd vdd wl0 vdd vss tied_cell
+xrow15  vdd vdd wl0 vdd vss tied_cell
+xrow16  vdd vdd wl0 vdd vss tied_cell
+cwl0  wl0 vss 8.5f
+
+* sae_copy from a sharp edge, into its load in timing_ctl (the wlg_b
+* NAND, late_b and the two write-enable gates) and 2 fF of wire
+vcin  cin_src 0 pwl(0 0 {t_launch - 0.1n} 0 {t_launch} {vdd})
+xbcin cin_src vss vss vdd vdd cin sky130_fd_sc_hd__buf_4
+xcopy cin cout vdd vss sae_copy
+xln1  vss cout vss vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.15 ad=1.595  as=1.595  pd=11.58 ps=11.58
+xlp1  vdd cout vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
+xln2  vss cout vss vss sky130_fd_pr__nfet_01v8 w=3.34 l=0.15 ad=0.9686 as=0.9686 pd=8.86  ps=8.86
+xlp2  vdd cout vdd vdd sky130_fd_pr__pfet_01v8 w=3.42 l=0.15 ad=0.9918 as=0.9918 pd=8.74  ps=8.74
+ccout cout vss 2f
 
 * ----------------------------------------------------------------------------
 * Delays from the trip point
@@ -114,7 +132,7 @@ cwlf  wlf vss 4f
 .control
 set num_threads = 1
 
-tran 1p 2n
+tran 1p 2.5n
 let vtop  = v(vdd)[0]
 let vhalf = vtop/2
 let vtrip = vtop - 0.6
@@ -125,9 +143,15 @@ set vt = "$&vtrip"
 let t_rbl = -1
 let t_sae = -1
 let t_cut = -1
+let t_wl  = -1
+let t_cin = -1
+let t_out = -1
 meas tran t_rbl when v(rbl)=$vt fall=1
 meas tran t_sae when v(sae)=$vh rise=1
 meas tran t_cut when v(cut_b)=$vh fall=1
+meas tran t_wl  when v(wl0)=$vh fall=1
+meas tran t_cin when v(cin)=$vh rise=1
+meas tran t_out when v(cout)=$vh rise=1
 if t_rbl > 0 and t_sae > t_rbl
   let sae_ps = 1e12*(t_sae - t_rbl)
   echo sae_ps = $&sae_ps
@@ -139,6 +163,26 @@ if t_rbl > 0 and t_cut > t_rbl
   echo cut_ps = $&cut_ps
 else
   echo sae_delay: no cut_b fall after rbl fell to vdd - 0.6 V
+end
+
+* The word line must be below vdd/2 within 80 ps of SAE. cut_to_wl_ps is the
+* stretch of the cut path after cut_b, which the copy's last stage stands
+* for, and copy_ps the copy's own delay from its input.
+if t_wl > t_rbl and t_sae > 0 and t_cut > 0
+  let wl_off_ps    = 1e12*(t_wl - t_rbl)
+  let wl_after_sae = 1e12*(t_wl - t_sae)
+  let cut_to_wl_ps = 1e12*(t_wl - t_cut)
+  echo wl_off_ps = $&wl_off_ps
+  echo wl_after_sae_ps = $&wl_after_sae
+  echo cut_to_wl_ps = $&cut_to_wl_ps
+else
+  echo sae_delay: word line 0 did not fall after the trip
+end
+if t_cin > 0 and t_out > t_cin
+  let copy_ps = 1e12*(t_out - t_cin)
+  echo copy_ps = $&copy_ps
+else
+  echo sae_delay: the copy's output never rose
 end
 .endc
 

@@ -35,10 +35,10 @@ xdat  d_src vss vss vdd vdd d sky130_fd_sc_hd__buf_2
 cwd   d vss 3f
 
 * ----------------------------------------------------------------------------
-* Clock tree with its 18 registers
+* Clock tree with its seven registers, and the two stopped gates on clk
 * ----------------------------------------------------------------------------
 
-xtim  clk vss vss vss vss ck ckb pch_b wl_en rwl_enb wlg_b wr wen_data wen_ref
+xtim  clk vss vss vss vss vdd ck ckb pch_b wl_en rwl_enb wlg_b wr wen_data wen_ref
 +     wsel0 wsel1 wsel_ref vdd vss timing_ctl
 cwck  ck  vss 12f
 cwckb ckb vss 12f
@@ -54,17 +54,9 @@ xr3   vss ck ckb q3  qb3  vdd vss input_reg
 xr4   vss ck ckb q4  qb4  vdd vss input_reg
 xr5   vss ck ckb q5  qb5  vdd vss input_reg
 xr6   vss ck ckb q6  qb6  vdd vss input_reg
-xr7   vss ck ckb q7  qb7  vdd vss input_reg
-xr8   vss ck ckb q8  qb8  vdd vss input_reg
-xr9   vss ck ckb q9  qb9  vdd vss input_reg
-xr10  vss ck ckb q10 qb10 vdd vss input_reg
-xr11  vss ck ckb q11 qb11 vdd vss input_reg
-xr12  vss ck ckb q12 qb12 vdd vss input_reg
-xr13  vss ck ckb q13 qb13 vdd vss input_reg
-xr14  vss ck ckb q14 qb14 vdd vss input_reg
-xr15  vss ck ckb q15 qb15 vdd vss input_reg
-xr16  vss ck ckb q16 qb16 vdd vss input_reg
-xr17  vss ck ckb q17 qb17 vdd vss input_reg
+
+xgate_d clk vss vss ck_d ckb_d vdd vss clock_gate
+xgate_c clk vss vss ck_c ckb_c vdd vss clock_gate
 
 .save v(clk) v(d_src) v(d) v(q) v(mode_level)
 

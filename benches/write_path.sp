@@ -14,10 +14,12 @@ vhalf  half 0 {vdd/2}
 
 * clock and inputs through kit buffers
 * A read of word 0, then one write to each cell of rows 0 and 1, each from
-* the opposite state. Inputs move 2 ns before each rising edge.
+* the opposite state, then a read of word 3 with the code stepped from 6 to 7.
+* Inputs move 2 ns before each rising edge.
 vclk  clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 xclk  clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
-vwe   we_src 0 pwl(0 0 13n 0 13.1n {vdd})
+vwe   we_src 0 pwl(0 0 13n 0 13.1n {vdd} 53n {vdd} 53.1n 0)
+vc0   c0_src 0 pwl(0 0 53n 0 53.1n {vdd})
 va0   a0_src 0 pwl(0 0 23n 0 23.1n {vdd} 33n {vdd} 33.1n 0 43n 0 43.1n {vdd})
 va1   a1_src 0 pwl(0 0 33n 0 33.1n {vdd})
 vd0   d0_src 0 pwl(0 0 13n 0 13.1n {vdd} 23n {vdd} 23.1n 0 43n 0 43.1n {vdd})
@@ -25,51 +27,55 @@ xbwe   we_src 0 0 vddb vddb we sky130_fd_sc_hd__buf_2
 xba0   a0_src 0 0 vddb vddb a0 sky130_fd_sc_hd__buf_2
 xba1   a1_src 0 0 vddb vddb a1 sky130_fd_sc_hd__buf_2
 xbd0   d0_src 0 0 vddb vddb d0 sky130_fd_sc_hd__buf_2
+xbc0   c0_src 0 0 vddb vddb c0 sky130_fd_sc_hd__buf_2
 
-* input registers
+* input registers and clock gates as in the core, with cal held high
+xgate_d    clk    we 0 ck_d ckb_d vdd 0 clock_gate
+xgate_c    clk    vdd calq ck_c ckb_c vdd 0 clock_gate
 xr_a0      a0     ck ckb a0q a0qb vdd 0 input_reg
 xr_a1      a1     ck ckb a1q a1qb vdd 0 input_reg
 xr_a2      0      ck ckb a2q a2qb vdd 0 input_reg
 xr_a3      0      ck ckb a3q a3qb vdd 0 input_reg
 xr_a4      0      ck ckb a4q a4qb vdd 0 input_reg
-xr_d0      d0     ck ckb d0q d0qb vdd 0 input_reg
-xr_d1      0      ck ckb d1q d1qb vdd 0 input_reg
-xr_d2      0      ck ckb d2q d2qb vdd 0 input_reg
-xr_d3      0      ck ckb d3q d3qb vdd 0 input_reg
-xr_d4      0      ck ckb d4q d4qb vdd 0 input_reg
-xr_d5      0      ck ckb d5q d5qb vdd 0 input_reg
-xr_d6      0      ck ckb d6q d6qb vdd 0 input_reg
-xr_d7      0      ck ckb d7q d7qb vdd 0 input_reg
 xr_we      we     ck ckb weq weqb vdd 0 input_reg
-xr_c0      0      ck ckb c0q c0qb vdd 0 input_reg
-xr_c1      vdd    ck ckb c1q c1qb vdd 0 input_reg
-xr_c2      0      ck ckb c2q c2qb vdd 0 input_reg
-xr_ref_we  0      ck ckb ref_weq ref_weqb vdd 0 input_reg
+xr_cal     vdd    ck ckb calq calqb vdd 0 input_reg
+xr_d0      d0     ck_d ckb_d d0q d0qb vdd 0 input_reg
+xr_d1      0      ck_d ckb_d d1q d1qb vdd 0 input_reg
+xr_d2      0      ck_d ckb_d d2q d2qb vdd 0 input_reg
+xr_d3      0      ck_d ckb_d d3q d3qb vdd 0 input_reg
+xr_d4      0      ck_d ckb_d d4q d4qb vdd 0 input_reg
+xr_d5      0      ck_d ckb_d d5q d5qb vdd 0 input_reg
+xr_d6      0      ck_d ckb_d d6q d6qb vdd 0 input_reg
+xr_d7      0      ck_d ckb_d d7q d7qb vdd 0 input_reg
+xr_c0      c0     ck_c ckb_c c0q c0qb vdd 0 input_reg
+xr_c1      vdd    ck_c ckb_c c1q c1qb vdd 0 input_reg
+xr_c2      vdd    ck_c ckb_c c2q c2qb vdd 0 input_reg
+xr_ref_we  0      ck_c ckb_c ref_weq ref_weqb vdd 0 input_reg
 
 * timing, decoder and word-line drivers
 * Typed out as in sram_core, so a change to the timing path in gen_core.py
 * must be repeated here.
-xtiming   clk weq ref_weq a0q wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b wr
+xtiming   clk weq ref_weq a0q wl_en_d cut_b ck ckb pch_b wl_en rwl_enb wlg_b wr
 +         wen_data wen_ref wsel0 wsel1 wsel_ref vdd 0 timing_ctl
 xsae_copy wl_en wl_en_d vdd 0 sae_copy
 xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb rowb0 rowb1 rowb2 rowb3 rowb4 rowb5 rowb6 rowb7 rowb8 rowb9 rowb10 rowb11 rowb12 rowb13 rowb14 rowb15 vdd 0 row_decoder
-xwl0      rowb0 wlg_b cut_b wlf wl0 vdd 0 wl_driver
-xwl1      rowb1 wlg_b cut_b wlf wl1 vdd 0 wl_driver
-xwl2      rowb2 wlg_b cut_b wlf wl2 vdd 0 wl_driver
-xwl3      rowb3 wlg_b cut_b wlf wl3 vdd 0 wl_driver
-xwl4      rowb4 wlg_b cut_b wlf wl4 vdd 0 wl_driver
-xwl5      rowb5 wlg_b cut_b wlf wl5 vdd 0 wl_driver
-xwl6      rowb6 wlg_b cut_b wlf wl6 vdd 0 wl_driver
-xwl7      rowb7 wlg_b cut_b wlf wl7 vdd 0 wl_driver
-xwl8      rowb8 wlg_b cut_b wlf wl8 vdd 0 wl_driver
-xwl9      rowb9 wlg_b cut_b wlf wl9 vdd 0 wl_driver
-xwl10     rowb10 wlg_b cut_b wlf wl10 vdd 0 wl_driver
-xwl11     rowb11 wlg_b cut_b wlf wl11 vdd 0 wl_driver
-xwl12     rowb12 wlg_b cut_b wlf wl12 vdd 0 wl_driver
-xwl13     rowb13 wlg_b cut_b wlf wl13 vdd 0 wl_driver
-xwl14     rowb14 wlg_b cut_b wlf wl14 vdd 0 wl_driver
-xwl15     rowb15 wlg_b cut_b wlf wl15 vdd 0 wl_driver
-xrwl      wr rwl_enb cut_b wlf rwl vdd 0 wl_driver
+xwl0      rowb0 wlg_b wl0 vdd 0 wl_driver
+xwl1      rowb1 wlg_b wl1 vdd 0 wl_driver
+xwl2      rowb2 wlg_b wl2 vdd 0 wl_driver
+xwl3      rowb3 wlg_b wl3 vdd 0 wl_driver
+xwl4      rowb4 wlg_b wl4 vdd 0 wl_driver
+xwl5      rowb5 wlg_b wl5 vdd 0 wl_driver
+xwl6      rowb6 wlg_b wl6 vdd 0 wl_driver
+xwl7      rowb7 wlg_b wl7 vdd 0 wl_driver
+xwl8      rowb8 wlg_b wl8 vdd 0 wl_driver
+xwl9      rowb9 wlg_b wl9 vdd 0 wl_driver
+xwl10     rowb10 wlg_b wl10 vdd 0 wl_driver
+xwl11     rowb11 wlg_b wl11 vdd 0 wl_driver
+xwl12     rowb12 wlg_b wl12 vdd 0 wl_driver
+xwl13     rowb13 wlg_b wl13 vdd 0 wl_driver
+xwl14     rowb14 wlg_b wl14 vdd 0 wl_driver
+xwl15     rowb15 wlg_b wl15 vdd 0 wl_driver
+xrwl      wr rwl_enb rwl vdd 0 wl_driver
 
 * replica bitline and sense enable
 xreplica  rbl rwl pch_b c0q c0qb c1q c1qb c2q c2qb vdd 0 replica_column
@@ -221,10 +227,13 @@ cw_wl14      wl14      0 8.50f
 cw_wl15      wl15      0 8.50f
 cw_ck        ck        0 12f
 cw_ckb       ckb       0 12f
+cw_ck_d      ck_d      0 6f
+cw_ckb_d     ckb_d     0 6f
+cw_ck_c      ck_c      0 4f
+cw_ckb_c     ckb_c     0 4f
 cw_pch_b     pch_b     0 1f
 cw_sae       sae       0 4.4f
-cw_cut_b     cut_b     0 5.5f
-cw_wlf       wlf       0 1.7f
+cw_cut_b     cut_b     0 5f
 cw_wlg_b     wlg_b     0 8f
 cw_rwl       rwl       0 4.8f
 cw_rbl       rbl       0 2f
@@ -302,6 +311,7 @@ cw_d7qb      d7qb      0 2.0f
 .ic v(q_r15c0)={vdd}     v(qb_r15c0)=0
 .ic v(q_r15c1)=0         v(qb_r15c1)={vdd}
 .ic v(q_r0c16)=0         v(qb_r0c16)={vdd}
+.ic v(xr_d0.s1)={vdd}    v(d0q)=0   v(d0qb)={vdd}
 
 * ============================================================================
 * Analysis
@@ -310,11 +320,12 @@ cw_d7qb      d7qb      0 2.0f
 .save v(half) v(clk) v(ck) v(pch_b) v(wl_en) v(wl_en_d) v(wlg_b) v(wen_data) v(wsel0) v(wsel1)
 .save v(wl0) v(wl1) v(bl0) v(blb0) v(bl1) v(blb1) v(cut_b) v(wlf) v(rbl)
 .save v(xslice0.xwd.tail) v(a0q) v(a0qb) v(weq) v(rwl)
+.save v(ck_d) v(ck_c) v(c0q) v(c0qb) v(xreplica.en4) v(sae)
 .save v(xslice0.wbl) v(xslice0.wblb) v(xslice0.sbl) v(xslice0.sblb) v(d0q) v(d0qb)
 .save v(q_r0c0) v(qb_r0c0) v(q_r0c1) v(qb_r0c1) v(q_r1c0) v(qb_r1c0) v(q_r1c1) v(qb_r1c1)
 
 * Halving the step to 5 ps moves write_ns by less than 0.3% at tt and ss_cold.
-.tran 10p 52n
+.tran 10p 62n
 
 .control
 set num_threads=1
@@ -367,6 +378,34 @@ if missing = 0
   echo write_ns = $&write_ns
 else
   echo write_path: a word line or a cell never crossed vdd/2
+  quit 1
+end
+
+* The gated din clock must bring d0 to the write driver before wen_data
+* rises, and the gated code clock must bring the code step to the replica
+* select en4 before the replica word line rises.
+let dset1 = -1
+let dset2 = -1
+let wen1  = -1
+let wen2  = -1
+let sel   = -1
+let rrise = -1
+meas tran dset1 when v(d0q)=vh rise=1 td=15n
+meas tran wen1  when v(wen_data)=vh rise=1 td=15n
+meas tran dset2 when v(d0q)=vh fall=1 td=25n
+meas tran wen2  when v(wen_data)=vh rise=1 td=25n
+meas tran sel   when v(xreplica.en4)=vh rise=1 td=55n
+meas tran rrise when v(rwl)=vh rise=1 td=55n
+if dset1 > 0 and dset2 > 0 and wen1 > 0 and wen2 > 0 and sel > 0 and rrise > 0
+  let din_lead_ns = 1e9*(wen1 - dset1)
+  if 1e9*(wen2 - dset2) < din_lead_ns
+    let din_lead_ns = 1e9*(wen2 - dset2)
+  end
+  let code_lead_ns = 1e9*(rrise - sel)
+  echo din_lead_ns = $&din_lead_ns
+  echo code_lead_ns = $&code_lead_ns
+else
+  echo write_path: the din, enable, select or replica word line never crossed vdd/2
   quit 1
 end
 .endc

@@ -580,10 +580,10 @@ PREDRIVER_N_W   = 3.00
 PREDRIVER_P_W   = 1.50
 DRIVER_N_W      = 3.00
 DRIVER_P_W      = 12.0
-CUT_N_W         = 5.00
-CUT_P_W         = 2.00
-FOOTER_N_W      = 4.00
-FOOTER_P_W      = 8.00
+CUT_N_W         = 3.00
+CUT_P_W         = 1.00
+FOOTER_N_W      = 1.00
+FOOTER_P_W      = 2.00
 
 STAGE_PITCH     = CUT + 2 * CONTACT_GATE + GATE_L
 STAGE_GAP       = 1.20        # last slot to the first slot of the next stage
@@ -593,8 +593,8 @@ TRACK_PITCH     = 0.40
 # inverter stages, left to right: input, output, nmos and pmos width and fingers
 SAE_STAGES = [
     ("rbl",    "trip",   DETECTOR_N_W,  1, DETECTOR_P_W,  4),
-    ("trip",   "cut_b",  CUT_N_W,       4, CUT_P_W,       1),
-    ("cut_b",  "wlf",    FOOTER_N_W,    2, FOOTER_P_W,    4),
+    ("trip",   "cut_b",  CUT_N_W,       2, CUT_P_W,       1),
+    ("cut_b",  "wlf",    FOOTER_N_W,    1, FOOTER_P_W,    2),
     ("wlf",    "sae_b",  PREDRIVER_N_W, 2, PREDRIVER_P_W, 1),
     ("sae_b",  "sae",    DRIVER_N_W,    2, DRIVER_P_W,    4),
 ]

@@ -4,8 +4,8 @@
 
 * The data word line rises through this copy, so it opens one cut delay after
 * the replica word line, and stays open for the replica's trip time alone.
-* The copy's own extra stages (polarity, buffer) less the word-line fall of
-* the real driver make the one-signed lag of 5 to 35 ps.
+* The copy's polarity stage and its heavier last stage, less the word-line
+* fall of the real driver, make the one-signed lag of 5 to 35 ps.
 
 .subckt sae_copy in out vdd vss
 
@@ -16,7 +16,7 @@ xpo_n inb    in     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=
 xpo_p inb    in     vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145   as=0.145   pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
-* Copied stages, a quarter of sae_gen and one driver
+* Copied stages, a quarter of sae_gen
 * ----------------------------------------------------------------------------
 
 * detector
@@ -27,10 +27,20 @@ xtr_n trip   inb    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218  as=
 xcu_n cut_b  trip   vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175  as=0.2175  pd=2.08  ps=2.08
 xcu_p cut_b  trip   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
-* driver cut stage, pull-up only
-* It drives the wlg_b gate in timing_ctl itself, so it is three times the
-* driver's cut P, and that is the copy's lag.
-xct_p out    cut_b  vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87    as=0.87    pd=6.58  ps=6.58
-xct_r out    inb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=0.29    pd=2.58  ps=2.58
+* enable gate cut input, with four drivers' NOR inputs as load
+xen_p enc    cut_b  vdd vdd sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=1.015   as=1.015   pd=7.58  ps=7.58
+xen_n enc    cut_b  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145   as=0.145   pd=1.58  ps=1.58
+xel_p vdd    enc    vdd vdd sky130_fd_pr__pfet_01v8 w=8.8  l=0.15 ad=2.552   as=2.552   pd=18.18 ps=18.18
+xel_n vss    enc    vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87    as=0.87    pd=6.58  ps=6.58
+
+* driver NOR, enable input
+xnr_n nrc    enc    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=0.29    pd=2.58  ps=2.58
+xnr_p nrc    enc    vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595  as=0.1595  pd=1.65  ps=1.65
+
+* driver output gate, pull-up only
+* It drives the wlg_b gate in timing_ctl itself, so it is six times the
+* driver's P, and that is the copy's lag.
+xgt_p out    nrc    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87    as=0.87    pd=6.58  ps=6.58
+xgt_r out    inb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 .ends sae_copy

@@ -24,25 +24,33 @@ xac_b  acc    pch_b  vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.29   as=
 * Word-line cut
 * ----------------------------------------------------------------------------
 
-* cut_b drives the cut P of seventeen word-line drivers, the footer and 8 fF
-* of wire, one stage after trip.
-xcu_n  cut_b  trip   vss vss sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
-xcu_p  cut_b  trip   vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-
-* footer of the drivers' cut stage
-* The N carries the selected driver's 2 um pull-down. The P lifts the
-* footer hard in a cut, so the selected driver's N pulls its output gate up
-* with the cut P instead of fighting it.
-xft_n  wlf    cut_b  vss vss sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xft_p  wlf    cut_b  vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* cut_b runs to the bottom input of the two enable NAND3 gates in
+* timing_ctl, about 21 um of gate and 5 fF of wire, and to the first SAE
+* stage below.
+xcu_n  cut_b  trip   vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xcu_p  cut_b  trip   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Sense enable
 * ----------------------------------------------------------------------------
 
-* SAE is taken from the footer, two stages on like the word lines, so the
-* amplifiers fire as the word lines fall and compare a split that has
-* stopped growing.
+* SAE follows cut_b through three stages. The word lines fall four stages
+* after cut_b, so SAE leads their fall by a little.
+
+* Charge per read, node by node at 1.2 fF per um of gate and 0.7 fF per um
+* of drain, all full swing at 1.8 V:
+*   trip   detector and cut drains, cut and accelerator gates, wire  15 fF
+*   cut_b  enable NAND inputs 21 um, wlf stage, drains, wire         38 fF
+*   wlf    drains, predriver gates 4.5 um, wire                       9 fF
+*   sae_b  predriver drains, driver gates 15 um                      20 fF
+*   sae    as below                                                   77 fF
+* 159 fF, 0.52 pJ. With the replica bitline (33 fF) and the copy (about
+* 25 fF) the group comes to about 0.70 pJ, against about 0.95 pJ when cut_b
+* carried a 2 um P in each of the seventeen drivers and wlf their footer.
+
+* first stage
+xft_n  wlf    cut_b  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xft_p  wlf    cut_b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * predriver
 xpd_n  sae_b  wlf    vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58

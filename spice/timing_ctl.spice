@@ -2,7 +2,7 @@
 * timing_ctl.spice : clock tree, word-line enables, precharge and write enables
 * ============================================================================
 
-.subckt timing_ctl clk we_q ref_we_q a0_q wl_en_d ck ckb pch_b wl_en
+.subckt timing_ctl clk we_q ref_we_q a0_q wl_en_d cut_b ck ckb pch_b wl_en
 + rwl_enb wlg_b wr wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss
 
 * ----------------------------------------------------------------------------
@@ -11,15 +11,16 @@
 
 * Seven registers (a0 to a4, we, cal) and the dummy register. The din and
 * code groups have their own gated drivers in clock_gate.
-* Node by node at 1.2 fF per um of gate and 0.7 fF per um of drain: ck
+* Node by node at 1.2 fF per um of gate and 0.7 fF per um of drain, ck
 * carries 14.7 um of registers, 7.3 um of dummy, enable and precharge gates,
-* 12 fF of wire and 6 um of drain, 42 fF. ckb carries 16 um of registers and
-* dummy, the 6 um ck inverter, 12 fF of wire and 6 um of drain, 42 fF. Each read
-* moves 84 fF through 1.8 V, 0.27 pJ, against 160 fF with all 18 registers.
-xckb_n ckb      clk      vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xckb_p ckb      clk      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-xck_n  ck       ckb      vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xck_p  ck       ckb      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+* 12 fF of wire and 9 um of drain, 44 fF. ckb carries 16 um of registers and
+* dummy, the 9 um ck inverter, 12 fF of wire and 9 um of drain, 48 fF. Each
+* read moves 92 fF through 1.8 V, 0.30 pJ, against 160 fF with all 18
+* registers. At 2 um and 4 um the word line rose 90 ps later at ss_cold.
+xckb_n ckb      clk      vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xckb_p ckb      clk      vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
+xck_n  ck       ckb      vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xck_p  ck       ckb      vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
 
 * ----------------------------------------------------------------------------
 * Dummy decode path
@@ -88,28 +89,40 @@ xe_ip  wl_en    wlnb     vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  
 * Word-line driver enables
 * ----------------------------------------------------------------------------
 
-* rwl_enb and wlg_b come from the same NAND2 scaled to their loads, so the
+* rwl_enb and wlg_b come from the same NAND3 scaled to their loads, so the
 * replica and data word lines pass the same gates after wl_en and wl_en_d.
-* The replica's copy has its spare input tied high on the bottom. Its wl_en
+* The replica's copy has its spare input tied high in the middle. Its wl_en
 * edge is slower than the wl_en_d edge, which about offsets the polarity
 * inverter at the input of sae_copy.
+* cut_b on the bottom input ends both word lines at the trip, through the
+* enables that fall at the clock edge anyway, so the cut adds no device to
+* the drivers. cut_b rises only after precharge has started, by when wl_en_d
+* is low, so it never reopens a word line.
 * It is sized for four drivers and carries three dummy enable inputs. At one
 * driver's size its mismatch gave the replica word line a sigma of 11 ps at
 * ss_cold, which moved every code's split with it.
-xr_nt  rwl_enb  wl_en    sr  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94  ps=1.97
-xr_nb  sr       vdd      vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97  ps=3.94
+xr_nt  rwl_enb  wl_en    sr  vss sky130_fd_pr__nfet_01v8 w=2.3  l=0.15 ad=0.667  as=0.3335 pd=5.18  ps=2.59
+xr_nm  sr       vdd      sr2 vss sky130_fd_pr__nfet_01v8 w=2.3  l=0.15 ad=0.3335 as=0.3335 pd=2.59  ps=2.59
+xr_nb  sr2      cut_b    vss vss sky130_fd_pr__nfet_01v8 w=2.3  l=0.15 ad=0.3335 as=0.667  pd=2.59  ps=5.18
 xr_p1  rwl_enb  wl_en    vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.9744 pd=3.65  ps=7.30
 xr_p2  rwl_enb  vdd      vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.9744 pd=3.65  ps=7.30
+xr_p3  rwl_enb  cut_b    vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.4872 as=0.9744 pd=3.65  ps=7.30
 
 * dummy enable inputs, three drivers' NOR gates
 xr_dp  vdd      rwl_enb  vdd vdd sky130_fd_pr__pfet_01v8 w=6.6  l=0.15 ad=1.914  as=1.914  pd=13.78 ps=13.78
 xr_dn  vss      rwl_enb  vss vss sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18
 
 * sixteen drivers and the run past sixteen rows
-xg_nt  wlg_b    wl_en_d  sg  vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.15 ad=1.595  as=0.7975 pd=11.58 ps=5.79
-xg_nb  sg       wl_en    vss vss sky130_fd_pr__nfet_01v8 w=5.5  l=0.15 ad=0.7975 as=1.595  pd=5.79  ps=11.58
+* wlg_b carries 16 NOR inputs of 3.2 um (61 fF), 8 fF of wire and about
+* 14 fF of its own drains, 83 fF. It swung once a read before the cut moved
+* here, so the cut adds only the wider cut P and NOR inputs, about 11 fF.
+* The cut P is the widest, because its rise starts the word-line fall.
+xg_nt  wlg_b    wl_en_d  sg  vss sky130_fd_pr__nfet_01v8 w=7.5  l=0.15 ad=2.175  as=1.0875 pd=15.58 ps=7.79
+xg_nm  sg       wl_en    sg2 vss sky130_fd_pr__nfet_01v8 w=7.5  l=0.15 ad=1.0875 as=1.0875 pd=7.79  ps=7.79
+xg_nb  sg2      cut_b    vss vss sky130_fd_pr__nfet_01v8 w=7.5  l=0.15 ad=1.0875 as=2.175  pd=7.79  ps=15.58
 xg_p1  wlg_b    wl_en_d  vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=1.16   as=2.32   pd=8.29  ps=16.58
 xg_p2  wlg_b    wl_en    vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=1.16   as=2.32   pd=8.29  ps=16.58
+xg_p3  wlg_b    cut_b    vdd vdd sky130_fd_pr__pfet_01v8 w=14.0 l=0.15 ad=2.03   as=4.06   pd=14.29 ps=28.58
 
 * ----------------------------------------------------------------------------
 * Precharge

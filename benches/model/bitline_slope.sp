@@ -46,10 +46,8 @@ xbwlg  wlg_src 0 0 vddb vddb wlg_b sky130_fd_sc_hd__buf_4
 * Word line 0 through its driver
 * ----------------------------------------------------------------------------
 
-* row selected, no cut; the footer device of sae_gen holds wlf low
-xwl0      0 wlg_b vdd wlf wl0 vdd 0 wl_driver
-xfooter   wlf vdd 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_wlf    wlf 0 1.7f
+* row selected, no cut
+xwl0      0 wlg_b wl0 vdd 0 wl_driver
 cw_wl0    wl0 0 8.5f
 
 * ----------------------------------------------------------------------------

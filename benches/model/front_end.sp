@@ -35,51 +35,57 @@ xclk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
 * Input registers, state set below
 * ----------------------------------------------------------------------------
 
+* The din group is stopped, as in a read. The code group is clocked, as in a
+* calibration read, and loads code 4.
+xgate_d   clk  0   0    ck_d ckb_d vdd 0 clock_gate
+xgate_c   clk  vdd calq ck_c ckb_c vdd 0 clock_gate
+
 xr_a0     0    ck ckb a0q a0qb vdd 0 input_reg
 xr_a1     vdd  ck ckb a1q a1qb vdd 0 input_reg
 xr_a2     vdd  ck ckb a2q a2qb vdd 0 input_reg
 xr_a3     0    ck ckb a3q a3qb vdd 0 input_reg
 xr_a4     0    ck ckb a4q a4qb vdd 0 input_reg
-xr_d0     0    ck ckb d0q d0qb vdd 0 input_reg
-xr_d1     0    ck ckb d1q d1qb vdd 0 input_reg
-xr_d2     0    ck ckb d2q d2qb vdd 0 input_reg
-xr_d3     0    ck ckb d3q d3qb vdd 0 input_reg
-xr_d4     0    ck ckb d4q d4qb vdd 0 input_reg
-xr_d5     0    ck ckb d5q d5qb vdd 0 input_reg
-xr_d6     0    ck ckb d6q d6qb vdd 0 input_reg
-xr_d7     0    ck ckb d7q d7qb vdd 0 input_reg
+xr_d0     0    ck_d ckb_d d0q d0qb vdd 0 input_reg
+xr_d1     0    ck_d ckb_d d1q d1qb vdd 0 input_reg
+xr_d2     0    ck_d ckb_d d2q d2qb vdd 0 input_reg
+xr_d3     0    ck_d ckb_d d3q d3qb vdd 0 input_reg
+xr_d4     0    ck_d ckb_d d4q d4qb vdd 0 input_reg
+xr_d5     0    ck_d ckb_d d5q d5qb vdd 0 input_reg
+xr_d6     0    ck_d ckb_d d6q d6qb vdd 0 input_reg
+xr_d7     0    ck_d ckb_d d7q d7qb vdd 0 input_reg
 xr_we     0    ck ckb weq weqb vdd 0 input_reg
-xr_c0     0    ck ckb c0q c0qb vdd 0 input_reg
-xr_c1     0    ck ckb c1q c1qb vdd 0 input_reg
-xr_c2     vdd  ck ckb c2q c2qb vdd 0 input_reg
-xr_ref_we 0    ck ckb ref_weq ref_weqb vdd 0 input_reg
+xr_cal    vdd  ck ckb calq calqb vdd 0 input_reg
+xr_c0     0    ck_c ckb_c c0q c0qb vdd 0 input_reg
+xr_c1     0    ck_c ckb_c c1q c1qb vdd 0 input_reg
+xr_c2     vdd  ck_c ckb_c c2q c2qb vdd 0 input_reg
+xr_ref_we 0    ck_c ckb_c ref_weq ref_weqb vdd 0 input_reg
 
 * ----------------------------------------------------------------------------
 * Timing path as in sram_core
 * ----------------------------------------------------------------------------
 
-xtiming   clk weq ref_weq a0q wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b wr
+xtiming   clk weq ref_weq a0q wl_en_d cut_b ck ckb pch_b wl_en rwl_enb wlg_b wr
 +         wen_data wen_ref wsel0 wsel1 wsel_ref vdd 0 timing_ctl
 xsae_copy wl_en wl_en_d vdd 0 sae_copy
 xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb rowb0 rowb1 rowb2 rowb3 rowb4 rowb5 rowb6 rowb7
 +         rowb8 rowb9 rowb10 rowb11 rowb12 rowb13 rowb14 rowb15 vdd 0 row_decoder
-xwl0      rowb0  wlg_b cut_b wlf wl0  vdd 0 wl_driver
-xwl1      rowb1  wlg_b cut_b wlf wl1  vdd 0 wl_driver
-xwl2      rowb2  wlg_b cut_b wlf wl2  vdd 0 wl_driver
-xwl3      rowb3  wlg_b cut_b wlf wl3  vdd 0 wl_driver
-xwl4      rowb4  wlg_b cut_b wlf wl4  vdd 0 wl_driver
-xwl5      rowb5  wlg_b cut_b wlf wl5  vdd 0 wl_driver
-xwl6      rowb6  wlg_b cut_b wlf wl6  vdd 0 wl_driver
-xwl7      rowb7  wlg_b cut_b wlf wl7  vdd 0 wl_driver
-xwl8      rowb8  wlg_b cut_b wlf wl8  vdd 0 wl_driver
-xwl9      rowb9  wlg_b cut_b wlf wl9  vdd 0 wl_driver
-xwl10     rowb10 wlg_b cut_b wlf wl10 vdd 0 wl_driver
-xwl11     rowb11 wlg_b cut_b wlf wl11 vdd 0 wl_driver
-xwl12     rowb12 wlg_b cut_b wlf wl12 vdd 0 wl_driver
-xwl13     rowb13 wlg_b cut_b wlf wl13 vdd 0 wl_driver
-xwl14     rowb14 wlg_b cut_b wlf wl14 vdd 0 wl_driver
-xwl15     rowb15 wlg_b cut_b wlf wl15 vdd 0 wl_driver
-xrwl      wr     rwl_enb cut_b wlf rwl vdd 0 wl_driver
+xwl0      rowb0  wlg_b wl0  vdd 0 wl_driver
+xwl1      rowb1  wlg_b wl1  vdd 0 wl_driver
+xwl2      rowb2  wlg_b wl2  vdd 0 wl_driver
+xwl3      rowb3  wlg_b wl3  vdd 0 wl_driver
+xwl4      rowb4  wlg_b wl4  vdd 0 wl_driver
+xwl5      rowb5  wlg_b wl5  vdd 0 wl_driver
+xwl6      rowb6  wlg_b wl6  vdd 0 wl_driver
+xwl7      rowb7  wlg_b wl7  vdd 0 wl_driver
+xwl8      rowb8  wlg_b wl8  vdd 0 wl_driver
+xwl9      rowb9  wlg_b wl9  vdd 0 wl_driver
+xwl10     rowb10 wlg_b wl10 vdd 0 wl_driver
+xwl11     rowb11 wlg_b wl11 vdd 0 wl_driver
+xwl12     rowb12 wlg_b wl12 vdd 0 wl_driver
+xwl13     rowb13 wlg_b wl13 vdd 0 wl_driver
+xwl14     rowb14 wlg_b wl14 vdd 0 wl_driver
+xwl15     rowb15 wlg_b wl15 vdd 0 wl_driver
+xrwl      wr     rwl_enb rwl vdd 0 wl_driver
 
 * replica bitline and sense enable, each amplifier's share of sae
 xreplica  rbl rwl pch_b c0q c0qb c1q c1qb c2q c2qb vdd 0 replica_column
@@ -146,10 +152,13 @@ xpch_pre  vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=54.0 l=0.15 ad=15.66 as=15
 * wiring estimates, as in the core
 cw_ck        ck        0 12f
 cw_ckb       ckb       0 12f
+cw_ck_d      ck_d      0 6f
+cw_ckb_d     ckb_d     0 6f
+cw_ck_c      ck_c      0 4f
+cw_ckb_c     ckb_c     0 4f
 cw_pch_b     pch_b     0 1f
 cw_sae       sae       0 4.4f
-cw_cut_b     cut_b     0 5.5f
-cw_wlf       wlf       0 1.7f
+cw_cut_b     cut_b     0 5f
 cw_wlg_b     wlg_b     0 8f
 cw_rwl       rwl       0 4.8f
 cw_rbl       rbl       0 2f

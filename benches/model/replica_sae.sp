@@ -46,10 +46,10 @@ xic2   c2_src 0 0 vddb vddb c2b sky130_fd_sc_hd__inv_2
 * ----------------------------------------------------------------------------
 
 * a read: we, ref_we and a0 low
-xtiming   clk 0 0 0 wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b wr
+xtiming   clk 0 0 0 wl_en_d cut_b ck ckb pch_b wl_en rwl_enb wlg_b wr
 +         wen_data wen_ref wsel0 wsel1 wsel_ref vdd 0 timing_ctl
 xsae_copy wl_en wl_en_d vdd 0 sae_copy
-xrwl      wr rwl_enb cut_b wlf rwl vdd 0 wl_driver
+xrwl      wr rwl_enb rwl vdd 0 wl_driver
 xreplica  rbl rwl pch_b c0 c0b c1 c1b c2 c2b vdd 0 replica_column
 xsae_gen  rbl pch_b sae cut_b wlf vdd 0 sae_gen
 xsa0      sae vdd 0 sae_load
@@ -66,22 +66,22 @@ xsa8      sae vdd 0 sae_load
 * Data word-line drivers, row 0 selected
 * ----------------------------------------------------------------------------
 
-xwl0      0   wlg_b cut_b wlf wl0 vdd 0 wl_driver
-xwl1      vdd wlg_b cut_b wlf wl1 vdd 0 wl_driver
-xwl2      vdd wlg_b cut_b wlf wl2 vdd 0 wl_driver
-xwl3      vdd wlg_b cut_b wlf wl3 vdd 0 wl_driver
-xwl4      vdd wlg_b cut_b wlf wl4 vdd 0 wl_driver
-xwl5      vdd wlg_b cut_b wlf wl5 vdd 0 wl_driver
-xwl6      vdd wlg_b cut_b wlf wl6 vdd 0 wl_driver
-xwl7      vdd wlg_b cut_b wlf wl7 vdd 0 wl_driver
-xwl8      vdd wlg_b cut_b wlf wl8 vdd 0 wl_driver
-xwl9      vdd wlg_b cut_b wlf wl9 vdd 0 wl_driver
-xwl10     vdd wlg_b cut_b wlf wl10 vdd 0 wl_driver
-xwl11     vdd wlg_b cut_b wlf wl11 vdd 0 wl_driver
-xwl12     vdd wlg_b cut_b wlf wl12 vdd 0 wl_driver
-xwl13     vdd wlg_b cut_b wlf wl13 vdd 0 wl_driver
-xwl14     vdd wlg_b cut_b wlf wl14 vdd 0 wl_driver
-xwl15     vdd wlg_b cut_b wlf wl15 vdd 0 wl_driver
+xwl0      0   wlg_b wl0 vdd 0 wl_driver
+xwl1      vdd wlg_b wl1 vdd 0 wl_driver
+xwl2      vdd wlg_b wl2 vdd 0 wl_driver
+xwl3      vdd wlg_b wl3 vdd 0 wl_driver
+xwl4      vdd wlg_b wl4 vdd 0 wl_driver
+xwl5      vdd wlg_b wl5 vdd 0 wl_driver
+xwl6      vdd wlg_b wl6 vdd 0 wl_driver
+xwl7      vdd wlg_b wl7 vdd 0 wl_driver
+xwl8      vdd wlg_b wl8 vdd 0 wl_driver
+xwl9      vdd wlg_b wl9 vdd 0 wl_driver
+xwl10     vdd wlg_b wl10 vdd 0 wl_driver
+xwl11     vdd wlg_b wl11 vdd 0 wl_driver
+xwl12     vdd wlg_b wl12 vdd 0 wl_driver
+xwl13     vdd wlg_b wl13 vdd 0 wl_driver
+xwl14     vdd wlg_b wl14 vdd 0 wl_driver
+xwl15     vdd wlg_b wl15 vdd 0 wl_driver
 
 * row 0 with its 16 cells and the reference cell on precharged bitlines
 xc0_0     vdd vdd wl0 q0_0  qb0_0  vdd 0 bitcell
@@ -116,8 +116,7 @@ cw_wsel1  wsel1 0 5f
 cw_wen    wen_data 0 5f
 cw_pch_b  pch_b 0 1f
 cw_sae    sae   0 4.4f
-cw_cut_b  cut_b 0 5.5f
-cw_wlf    wlf   0 1.7f
+cw_cut_b  cut_b 0 5f
 cw_rwl    rwl   0 4.8f
 cw_rbl    rbl   0 2f
 cw_wl0    wl0   0 8.5f

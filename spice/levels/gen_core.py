@@ -14,10 +14,10 @@ ROWS, BITS = 16, 8
 
 # wiring estimates (fF), from the floorplan's run lengths at about 0.2 fF/um
 # The drawn precharge slices, replica column and sae_gen carry their own
-# share of pch_b, rbl, rwl, cut_b, wlf and sae in their extracted netlists,
+# share of pch_b, rbl, rwl, cut_b and sae in their extracted netlists,
 # so only the runs between cells are left here.
 WIRE = {
-    "ck": 12, "ckb": 12, "pch_b": 1, "sae": 4.4, "cut_b": 5.5, "wlf": 1.7, "wlg_b": 8,
+    "ck": 12, "ckb": 12, "pch_b": 1, "sae": 4.4, "cut_b": 5, "wlg_b": 8,
     "rwl": 4.8, "rbl": 2, "a0q": 5, "a0qb": 5, "wsel0": 5, "wsel1": 5,
     "wen_data": 5, "wl_en": 2, "wl_en_d": 2,
     "ck_d": 6, "ckb_d": 6, "ck_c": 4, "ckb_c": 4,
@@ -53,14 +53,14 @@ def registers(data=True):
 def timing_path():
     """Timing control, sense-enable copy, row decoder and the 17 word-line drivers."""
     lines = [
-        "xtiming   clk weq ref_weq a0q wl_en_d ck ckb pch_b wl_en rwl_enb wlg_b wr",
+        "xtiming   clk weq ref_weq a0q wl_en_d cut_b ck ckb pch_b wl_en rwl_enb wlg_b wr",
         "+         wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl",
         "xsae_copy wl_en wl_en_d vdd vss sae_copy",
         "xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb "
         + " ".join(f"rowb{r}" for r in range(ROWS)) + " vdd vss row_decoder",
     ]
-    lines += [f"xwl{r:<6} rowb{r} wlg_b cut_b wlf wl{r} vdd vss wl_driver" for r in range(ROWS)]
-    lines.append("xrwl      wr rwl_enb cut_b wlf rwl vdd vss wl_driver")
+    lines += [f"xwl{r:<6} rowb{r} wlg_b wl{r} vdd vss wl_driver" for r in range(ROWS)]
+    lines.append("xrwl      wr rwl_enb rwl vdd vss wl_driver")
     return lines
 
 
