@@ -285,6 +285,31 @@ cell is said to be extracted.
    mV before). In the clean-clone run C8 all 90 samples at tt, ss_cold and
    ff_hot calibrated to code 4 with a pass and a fail in their search.
 
+3.13 Word-line cut through the footer alone
+   The first cut without a device on cut_b in each driver kept the shared
+   footer and let the selected driver's 2 um NMOS pass the rising footer to
+   its output gate, with a 0.42 um restorer PMOS closing the last threshold.
+   The NMOS lifts the gate only to a threshold below vdd, so in the
+   sae_delay bench the word line fell 1.16 ns after cut_b at ss_cold and
+   1.29 ns at fs_cold, against 143 and 117 ps before. The cut now goes
+   through the enable gates: cut_b is the third input of the NAND3 gates
+   that give wlg_b and rwl_enb, which swing once a read anyway, and the
+   driver is a NOR and two inverters. The word line then fell 230 ps after
+   cut_b at tt with the first sizes, 116 ps after SAE, so the cut PMOS of
+   the wlg_b gate grew to 14 um, the NOR's enable NMOS to 1 um and the
+   output-gate PMOS to 3.5 um, which gives 167 ps after cut_b and 50 ps
+   after SAE at tt.
+
+3.14 sae_copy behind the longer cut path
+   The cut now passes two more stages, so the data word line closes 60 to
+   98 ps later after the trip than before, depending on the corner.
+   sae_copy gained copies of the enable gate's cut input and of the driver's
+   NOR, and with the enable stage at 3.5 um and the NOR at 1 um its delay
+   grew by 56 to 99 ps. In the sae_delay bench the difference between the
+   two changes lies between -4.6 ps (ff_hot) and +1.0 ps (ss_cold), so the
+   copy's lag moved by less than 5 ps at every corner. The lag itself was
+   not remeasured in the column sweep.
+
 4 Layout
 ========
 

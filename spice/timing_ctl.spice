@@ -13,14 +13,15 @@
 * code groups have their own gated drivers in clock_gate.
 * Node by node at 1.2 fF per um of gate and 0.7 fF per um of drain, ck
 * carries 14.7 um of registers, 7.3 um of dummy, enable and precharge gates,
-* 12 fF of wire and 9 um of drain, 44 fF. ckb carries 16 um of registers and
-* dummy, the 9 um ck inverter, 12 fF of wire and 9 um of drain, 48 fF. Each
-* read moves 92 fF through 1.8 V, 0.30 pJ, against 160 fF with all 18
-* registers. At 2 um and 4 um the word line rose 90 ps later at ss_cold.
-xckb_n ckb      clk      vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xckb_p ckb      clk      vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
-xck_n  ck       ckb      vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xck_p  ck       ckb      vdd vdd sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
+* 12 fF of wire and 6 um of drain, 42 fF. ckb carries 16 um of registers and
+* dummy, the 6 um ck inverter, 12 fF of wire and 6 um of drain, 42 fF. Each
+* read moves 84 fF through 1.8 V, 0.27 pJ, against 160 fF with all 18
+* registers. At 3 um and 6 um the word line rose only 8 ps earlier at
+* ss_cold.
+xckb_n ckb      clk      vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xckb_p ckb      clk      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+xck_n  ck       ckb      vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xck_p  ck       ckb      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Dummy decode path
