@@ -303,12 +303,17 @@ cell is said to be extracted.
 3.14 sae_copy behind the longer cut path
    The cut now passes two more stages, so the data word line closes 60 to
    98 ps later after the trip than before, depending on the corner.
-   sae_copy gained copies of the enable gate's cut input and of the driver's
-   NOR, and with the enable stage at 3.5 um and the NOR at 1 um its delay
-   grew by 56 to 99 ps. In the sae_delay bench the difference between the
-   two changes lies between -4.6 ps (ff_hot) and +1.0 ps (ss_cold), so the
-   copy's lag moved by less than 5 ps at every corner. The lag itself was
-   not remeasured in the column sweep.
+   sae_copy gained copies of the enable gate's cut input and of the
+   driver's NOR. Its last stage first kept the old pull-up and reset pair,
+   which fight for four stages after wl_en falls, and the SAE group's read
+   energy rose from 1.06 to 1.11 pJ in the run with one supply per block
+   group. The last stage is now a NOR of the copied NOR output and a reset
+   taken from wl_en through a small inverter of its own, so the polarity
+   stage stays light. In the sae_delay bench the copy's delay then grew by
+   55 to 103 ps, and its difference from the growth of the cut path lies
+   between -5.1 ps (ff_hot) and +6.0 ps (fs_cold), so the copy's lag moved
+   by at most 6 ps at every corner. The lag itself was not remeasured in the
+   column sweep.
 
 4 Layout
 ========

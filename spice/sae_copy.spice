@@ -34,13 +34,20 @@ xel_p vdd    enc    vdd vdd sky130_fd_pr__pfet_01v8 w=8.8  l=0.15 ad=2.552   as=
 xel_n vss    enc    vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87    as=0.87    pd=6.58  ps=6.58
 
 * driver NOR, enable input
-xnr_n nrc    enc    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=0.29    pd=2.58  ps=2.58
+xnr_n nrc    enc    vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58    as=0.58    pd=4.58  ps=4.58
 xnr_p nrc    enc    vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595  as=0.1595  pd=1.65  ps=1.65
 
-* driver output gate, pull-up only
-* It drives the wlg_b gate in timing_ctl itself, so it is six times the
-* driver's P, and that is the copy's lag.
-xgt_p out    nrc    vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87    as=0.87    pd=6.58  ps=6.58
-xgt_r out    inb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=0.29    pd=2.58  ps=2.58
+* reset, a separate inverter so that inb stays light
+xrs_n inr    in     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xrs_p inr    in     vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29    as=0.29    pd=2.58  ps=2.58
+
+* driver output gate, out = nor(nrc, inr)
+* It drives the wlg_b gate in timing_ctl itself, so its P is several times
+* the driver's, and that is the copy's lag. inr opens the series P at once
+* when wl_en falls, so the reset never fights the pull-up.
+xgt_p1 sgt   nrc    vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=1.45    as=2.9     pd=10.29 ps=20.58
+xgt_p2 out   inr    sgt vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9     as=1.45    pd=20.58 ps=10.29
+xgt_n1 out   nrc    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xgt_n2 out   inr    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 .ends sae_copy
