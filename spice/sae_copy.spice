@@ -16,7 +16,7 @@ xpo_n inb    in     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=
 xpo_p inb    in     vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145   as=0.145   pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
-* Copied stages, a quarter of sae_gen
+* Copied stages, a quarter of sae_gen, the enable gate and one driver
 * ----------------------------------------------------------------------------
 
 * detector
@@ -43,8 +43,8 @@ xrs_p inr    in     vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29    as=
 
 * driver output gate, out = nor(nrc, inr)
 * It drives the wlg_b gate in timing_ctl itself, so its P is several times
-* the driver's, and that is the copy's lag. inr opens the series P at once
-* when wl_en falls, so the reset never fights the pull-up.
+* the driver's, and that is the copy's lag. inr turns the series P off at
+* once when wl_en falls, so the reset never fights the pull-up.
 xgt_p1 sgt   nrc    vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=1.45    as=2.9     pd=10.29 ps=20.58
 xgt_p2 out   inr    sgt vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.9     as=1.45    pd=20.58 ps=10.29
 xgt_n1 out   nrc    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218  as=0.1218  pd=1.42  ps=1.42
