@@ -313,7 +313,9 @@ cell is said to be extracted.
    55 to 103 ps, and its difference from the growth of the cut path lies
    between -5.1 ps (ff_hot) and +6.0 ps (fs_cold), so the copy's lag moved
    by at most 6 ps at every corner. The lag itself was not remeasured in the
-   column sweep.
+   column sweep. The data word line opens correspondingly later, and in the
+   write bench at ss_cold it rose 235 ps later after the clock edge than
+   before, 45 ps of it from the clock gates on the clk pin.
 
 4 Layout
 ========

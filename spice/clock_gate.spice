@@ -7,10 +7,10 @@
 * group can run one rising edge past cal. While the group is stopped gckb
 * stays high and gck low, and only clkb, the latch gates and the NAND's clk
 * input toggle.
-* The two gates add about 16 um of gate to the clk pin. In the write bench
-* at ss_cold the pin's edge came 45 ps later through the bench's clkbuf_4,
-* and the word line 64 ps later. The clk-side NAND devices stay at 3 um,
-* because a slow gck fall would hold the slave open as new data arrives.
+* The two gates add about 16 um of gate to the clk pin, and in the write
+* bench at ss_cold the pin's edge came 45 ps later through the bench's
+* clkbuf_4. The clk-side NAND devices stay at 3 um anyway, because a slow
+* gck fall would hold the slave open as new data arrives.
 
 .subckt clock_gate clk en te gck gckb vdd vss
 
