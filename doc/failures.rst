@@ -393,3 +393,15 @@ cell is said to be extracted.
    code 4. At codes 4 and 5 the stage times lie within about 5 ps of the
    column bench, and the access time at tt agrees within 0.1%. The
    difference is listed.
+
+6.2 Model calibrates one code below the transistors after the cut moved
+   The model closes the data word line at the earlier of SAE and the cut.
+   With the cut through the enable gates, SAE leads the word-line fall by
+   50 ps at tt, so the model's open time at code 4 fell from 147 to 93 ps
+   and its reference split at code 5 to about 87 mV, below the in-column
+   threshold of 111 mV. The model bench at tt then calibrated to code 3
+   while the column and the march kept code 4, and printed no agreement
+   figure. With the read mux still open after SAE, the margin amplifier
+   follows the bitline until the word line falls, so the transistors'
+   split at code 5 still passes. The model's closing rule and the read
+   mux's closing at SAE must be settled together, and this is not fixed.
