@@ -31,12 +31,15 @@ xb_d1 d1 0 0 vddb vddb id1 sky130_fd_sc_hd__buf_2
 xb_d0 d0 0 0 vddb vddb id0 sky130_fd_sc_hd__buf_2
 xb_we we 0 0 vddb vddb iwe sky130_fd_sc_hd__buf_2
 
-* fixed code 2 (two replica cells), no reference write, margin amplifier off
+* fixed code 2 (two replica cells), no reference write
+* cal is held high over the first rising edge only, so the gated code group
+* loads the code, takes one more edge and stops, as after a calibration.
+vcal   cals 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
 xb_c2  0    0 0 vddb vddb ic2  sky130_fd_sc_hd__buf_2
 xb_c1  vddb 0 0 vddb vddb ic1  sky130_fd_sc_hd__buf_2
 xb_c0  0    0 0 vddb vddb ic0  sky130_fd_sc_hd__buf_2
 xb_ref 0    0 0 vddb vddb iref sky130_fd_sc_hd__buf_2
-xb_cal 0    0 0 vddb vddb ical sky130_fd_sc_hd__buf_2
+xb_cal cals 0 0 vddb vddb ical sky130_fd_sc_hd__buf_2
 
 * core
 xcore clk ia4 ia3 ia2 ia1 ia0 id7 id6 id5 id4 id3 id2 id1 id0 iwe ic2 ic1 ic0 iref ical
