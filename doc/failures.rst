@@ -342,6 +342,38 @@ cell is said to be extracted.
    kept, so the bitlines hold after SAE at the three corners run, and its
    select load is the next place to save.
 
+3.17 Word-line cut through the footer alone
+   The first cut without a device on cut_b in each driver kept the shared
+   footer and let the selected driver's 2 um NMOS pass the rising footer to
+   its output gate, with a 0.42 um restorer PMOS closing the last threshold.
+   The NMOS lifts the gate only to a threshold below vdd, so in the
+   sae_delay bench the word line fell 1.16 ns after cut_b at ss_cold and
+   1.29 ns at fs_cold, against 143 and 117 ps before. The cut now goes
+   through the enable gates: cut_b is the third input of the NAND3 gates
+   that give wlg_b and rwl_enb, which swing once a read anyway, and the
+   driver is a NOR and two inverters. The word line then fell 230 ps after
+   cut_b at tt with the first sizes, 116 ps after SAE, so the cut PMOS of
+   the wlg_b gate grew to 14 um, the NOR's enable NMOS to 1 um and the
+   output-gate PMOS to 3.5 um, which gives 167 ps after cut_b and 50 ps
+   after SAE at tt.
+
+3.18 sae_copy behind the longer cut path
+   The cut now passes two more stages, so the data word line closes 60 to
+   98 ps later after the trip than before, depending on the corner.
+   sae_copy gained copies of the enable gate's cut input and of the
+   driver's NOR. Its last stage first kept the old pull-up and reset pair,
+   which fight for four stages after wl_en falls, and the SAE group's read
+   energy rose from 1.06 to 1.11 pJ in the run with one supply per block
+   group. The last stage is now a NOR of the copied NOR output and a reset
+   taken from wl_en through a small inverter of its own, so the polarity
+   stage stays light. In the sae_delay bench the copy's delay then grew by
+   55 to 103 ps, and its difference from the growth of the cut path lies
+   between -5.1 ps (ff_hot) and +6.0 ps (fs_cold), so the copy's lag moved
+   by at most 6 ps at every corner. The lag itself was not remeasured in the
+   column sweep. The data word line opens correspondingly later, and in the
+   write bench at ss_cold it rose 235 ps later after the clock edge than
+   before, 45 ps of it from the clock gates on the clk pin.
+
 4 Layout
 ========
 
@@ -418,3 +450,15 @@ cell is said to be extracted.
    code 4. At codes 4 and 5 the stage times lie within about 5 ps of the
    column bench, and the access time at tt agrees within 0.1%. The
    difference is listed.
+
+6.2 Model calibrates one code below the transistors after the cut moved
+   The model closes the data word line at the earlier of SAE and the cut.
+   With the cut through the enable gates, SAE leads the word-line fall by
+   50 ps at tt, so the model's open time at code 4 fell from 147 to 93 ps
+   and its reference split at code 5 to about 87 mV, below the in-column
+   threshold of 111 mV. The model bench at tt then calibrated to code 3
+   while the column and the march kept code 4, and printed no agreement
+   figure. With the read mux still open after SAE, the margin amplifier
+   follows the bitline until the word line falls, so the transistors'
+   split at code 5 still passes. The model's closing rule and the read
+   mux's closing at SAE must be settled together, and this is not fixed.
