@@ -33,6 +33,7 @@ build/rtl/sram_cal.vvp: rtl/sram_cal.sv
 # ----------------------------------------------------------------------------
 
 netlists:
+	$(PYTHON) spice/gen_replica_column.py
 	$(PYTHON) spice/levels/gen_array.py
 	$(PYTHON) spice/levels/gen_core.py
 	$(PYTHON) benches/plan.py

@@ -285,6 +285,20 @@ cell is said to be extracted.
    mV before). In the clean-clone run C8 all 90 samples at tt, ss_cold and
    ff_hot calibrated to code 4 with a pass and a fail in their search.
 
+3.13 Calibration landing on one code at every corner
+   The replica map turned on 1, 1, 1, 1, 2, 4, 8 or 16 cells. Near the
+   margin threshold the data word line is open for only about 100 ps, which
+   is comparable with its own edges and the copy's lag, so the split fell
+   3.9 to 26 times between 4 and 8 cells (sweep K3). Every corner and every
+   sample passed at 4 cells and guarded to 2, with 450 to 650 mV of data
+   split. The map now turns on 1 to 8 cells, the code bits adding 1, 2 and 4
+   cells to one that is always on, and 8 dummy cells keep the rwl load and
+   the rbl junctions of 16 cells. The enable gates are gone. The rbl gate
+   capacitor was shortened from 1.2 to 0.35 um, which puts the reference
+   split at tt at 141 and 85 mV on the counts either side of the crossing,
+   30 and 26 mV from the in-column threshold of 111 mV. Each step then
+   divides the split by 1.5 to 2.4 at the crossing of every corner.
+
 4 Layout
 ========
 

@@ -293,28 +293,27 @@ def tap_row(cell, x0, x1, y0):
 REPLICA_ACCESS_W    = 0.60    # access-size device on rbl
 REPLICA_PULLDOWN_W  = 1.20    # pull-down-size device on rwl
 REPLICA_PRECHARGE_W = 1.00
-REPLICA_CAP_W       = 1.00    # rbl gate capacitor
-REPLICA_CAP_L       = 1.20
-ENABLE_N_W          = 0.42
-ENABLE_P_W          = 0.84    # en2 and en3 pull-ups
-ENABLE4_P_W         = 1.26    # en4, three in series
+REPLICA_CAP_W       = 1.0    # rbl gate capacitor
+REPLICA_CAP_L       = 0.35
 
 LOGIC_PITCH   = 0.70          # room for an li strap between gate contacts
 PAD_STEP      = 0.65          # npc.2 between split pads
 PAIR_GAP      = 0.27          # difftap.3
 ACCESS_GAP    = 0.50          # gate end caps face each other across it
 PAD_CLEAR     = 0.32          # pad centre to diffusion edge, licon.14
+PCH_DROP      = 0.60          # pch_b pad below the precharge diffusion
 
-# replica cell groups, bottom to top, by gate net
-REPLICA_GROUPS = [("vdd", 1), ("c2", 1), ("en2", 2), ("en3", 4), ("en4", 8)]
+# Replica map, bottom to top by gate net. The code bits add 1, 2 and 4 cells
+# to the one that is always on, and the vss cells are dummies that keep the
+# rwl load and the rbl junctions equal at every code. This table and the cap
+# above also write spice/replica_column.spice.
+REPLICA_GROUPS = [("vdd", 1), ("c0", 1), ("c1", 2), ("c2", 4), ("vss", 8)]
 
-# enable gates: nmos slots, pmos slots, pmos width; None is a bare junction
-ENABLE_GATES = [
-    ("en4", ["vss", "en4", "vss", "en4"], ["vdd", None, None, "en4"], ENABLE4_P_W),
-    ("en3", ["vss", "en3", "vss"],        ["vdd", None, "en3"],        ENABLE_P_W),
-    ("en2", ["vss", "en2", None, "vss"],  ["vdd", "pe2", "en2", "pe2"], ENABLE_P_W),
-]
-ENABLE_INPUTS = ["c2b", "c1b", "c0b"]
+# gate pad tracks, left to right
+PAD_ORDER = ["vss", "c2", "c1", "c0", "vdd"]
+
+# complement code bits that only the level above uses
+UNUSED_PORTS = ["c2b", "c1b", "c0b"]
 
 
 def draw_replica_column(library):
@@ -324,19 +323,12 @@ def draw_replica_column(library):
     pair_pitch = pair_height + PAIR_GAP
 
     # ------------------------------------------------------------------
-    # Vertical plan of the enable logic
+    # Vertical plan
     # ------------------------------------------------------------------
 
-    ptap_low_y = TAP_INSET
-    ptap_low_mid = ptap_low_y + CUT / 2 + TAP_AROUND
-    n_y0 = ptap_low_y + CUT + 2 * TAP_AROUND + TAP_DIFF_GAP
-    n_y1 = n_y0 + ENABLE_N_W
-    jog_y = n_y1 + 0.30
-    pad_y = jog_y + 0.45
-    bus_y = [pad_y + 0.45 + 0.40 * index for index in range(len(ENABLE_INPUTS))]
-    p_y0 = bus_y[-1] + 0.45
+    p_y0 = PCH_DROP + CUT / 2 + 2 * M1_END + TAP_INSET
     well_y0 = p_y0 - WELL_AROUND
-    p_top = p_y0 + max(ENABLE4_P_W, ENABLE_P_W, REPLICA_PRECHARGE_W)
+    p_top = p_y0 + REPLICA_PRECHARGE_W
     ntap_y = p_top + TAP_DIFF_GAP
     ntap_top = ntap_y + CUT + 2 * TAP_AROUND
     well_y1 = ntap_top + WELL_AROUND
@@ -345,79 +337,10 @@ def draw_replica_column(library):
     pairs_y0 = ptap_mid_top + TAP_DIFF_GAP
 
     # ------------------------------------------------------------------
-    # Enable gates, nmos strips below, pmos strips above, shared poly
-    # ------------------------------------------------------------------
-
-    x = 0.60
-    outputs = {}
-    gate_inputs = []
-    for name, n_slots, p_slots, p_width in ENABLE_GATES:
-        n_xs, gates, n_contacts = strip(cell, x, n_y0, ENABLE_N_W, n_slots, LOGIC_PITCH)
-        p_xs, _, p_contacts = strip(cell, x, p_y0, p_width, p_slots, LOGIC_PITCH)
-        p_y1 = p_y0 + p_width
-
-        for gate_x, net in zip(gates, ENABLE_INPUTS):
-            rect(cell, "poly", gate_x - GATE_L / 2, n_y0 - ENDCAP,
-                 gate_x + GATE_L / 2, p_y1 + ENDCAP)
-            gate_inputs.append((gate_x, net))
-
-        # rails
-        for slot_x, net in zip(n_xs, n_slots):
-            if net == "vss":
-                rect(cell, "li1", slot_x - CUT / 2, ptap_low_mid,
-                     slot_x + CUT / 2, n_contacts[slot_x][1])
-        for slot_x, net in zip(p_xs, p_slots):
-            if net == "vdd":
-                rect(cell, "li1", slot_x - CUT / 2, p_contacts[slot_x][0],
-                     slot_x + CUT / 2, ntap_y + CUT / 2 + TAP_AROUND)
-
-        # output, nmos drains to the pmos drain through a jog under the pads
-        out_n = [slot_x for slot_x, net in zip(n_xs, n_slots) if net == name]
-        out_p = [slot_x for slot_x, net in zip(p_xs, p_slots) if net == name][0]
-        for slot_x in out_n:
-            rect(cell, "li1", slot_x - CUT / 2, n_contacts[slot_x][0],
-                 slot_x + CUT / 2, jog_y + CUT / 2)
-        rect(cell, "li1", min(out_n + [out_p]) - CUT / 2, jog_y - CUT / 2,
-             max(out_n + [out_p]) + CUT / 2, jog_y + CUT / 2)
-        rect(cell, "li1", out_p - CUT / 2, jog_y - CUT / 2,
-             out_p + CUT / 2, p_contacts[out_p][1])
-        cut_y0, _ = mcon_column(cell, out_p, *p_contacts[out_p])
-        outputs[name] = (out_p, cut_y0 - M1_END)
-
-        # series node of the pull-up, strapped above the strip
-        inner = [slot_x for slot_x, net in zip(p_xs, p_slots)
-                 if net not in (None, "vdd", name)]
-        if inner:
-            strap_y = p_contacts[inner[0]][1] + LI_SPACE_GAP
-            for slot_x in inner:
-                rect(cell, "li1", slot_x - CUT / 2, p_contacts[slot_x][1] - CUT,
-                     slot_x + CUT / 2, strap_y + CUT)
-            rect(cell, "li1", inner[0] - CUT / 2, strap_y,
-                 inner[-1] + CUT / 2, strap_y + CUT)
-
-        x = n_xs[-1] + CUT + 2 * DIFF_END + TAP_DIFF_GAP
-
-    # input pads on li, stubs up to one met1 bus per input
-    bus_x0 = min(gate_x for gate_x, _ in gate_inputs) - CUT / 2 - M1_END
-    bus_x1 = max(gate_x for gate_x, _ in gate_inputs) + CUT / 2 + M1_END
-    for gate_x, net in gate_inputs:
-        y = bus_y[ENABLE_INPUTS.index(net)]
-        poly_contact_li(cell, gate_x, pad_y)
-        rect(cell, "li1", gate_x - CUT / 2, pad_y, gate_x + CUT / 2, y + CUT / 2)
-        mcon_at(cell, gate_x, y)
-    for net, y in zip(ENABLE_INPUTS, bus_y):
-        rect(cell, "met1", bus_x0, y - M1_TRACK / 2, bus_x1, y + M1_TRACK / 2)
-        label(cell, net, bus_x0 + 0.2, y)
-
-    # ------------------------------------------------------------------
     # Columns of the replica cells
     # ------------------------------------------------------------------
 
-    track_x1 = max(out_x for out_x, _ in outputs.values())
-    pad_x = {"c2": track_x1 + PAD_STEP}
-    pad_x["vdd"] = pad_x["c2"] + PAD_STEP
-    for name, (out_x, _) in outputs.items():
-        pad_x[name] = out_x
+    pad_x = {net: 0.60 + PAD_STEP * index for index, net in enumerate(PAD_ORDER)}
     access_x0 = pad_x["vdd"] + PAD_CLEAR
     access_x1 = access_x0 + REPLICA_ACCESS_W
     pulldown_x0 = access_x1 + ACCESS_GAP
@@ -431,7 +354,7 @@ def draw_replica_column(library):
     # ------------------------------------------------------------------
 
     gate_nets = [net for net, count in REPLICA_GROUPS for _ in range(count)]
-    pad_top = {}
+    pad_top, pad_bottom = {}, {}
     for pair in range(len(gate_nets) // 2):
         y0 = pairs_y0 + pair * pair_pitch
         y1 = y0 + pair_height
@@ -470,27 +393,30 @@ def draw_replica_column(library):
                  x_pad + CUT / 2 + POLY_CUT_END, gate_y[1] + GATE_L / 2)
             poly_contact(cell, x_pad, shared_y)
             pad_top[nets[0]] = shared_y
+            pad_bottom.setdefault(nets[0], shared_y)
         else:
             for y, net in zip(gate_y, nets):
                 poly_contact(cell, pad_x[net], y)
                 pad_top[net] = y
+                pad_bottom.setdefault(net, y)
     pairs_y1 = y1
     rwl_y0 = pairs_y0 + region
     rwl_y1 = pairs_y1 - region
     rect(cell, "met1", rwl_x - M1_TRACK / 2, rwl_y0, rwl_x + M1_TRACK / 2, rwl_y1)
 
-    # enable tracks from the logic outputs
-    for name, (out_x, y) in outputs.items():
-        rect(cell, "met1", out_x - M1_TRACK / 2, y, out_x + M1_TRACK / 2, pad_top[name])
+    # one track joins the pads of each gate net
+    for net, x_pad in pad_x.items():
+        rect(cell, "met1", x_pad - M1_TRACK / 2, pad_bottom[net],
+             x_pad + M1_TRACK / 2, pad_top[net])
 
     # ------------------------------------------------------------------
-    # Precharge beside the logic pull-ups
+    # Precharge below the cells
     # ------------------------------------------------------------------
 
     pre_xs, pre_gates, pre_contacts = strip(
         cell, rbl_x, p_y0, REPLICA_PRECHARGE_W, ["rbl", "vdd"], CUT + 2 * CONTACT_GATE + GATE_L)
     pch_x = pre_gates[0]
-    pch_y = p_y0 - 0.60
+    pch_y = p_y0 - PCH_DROP
     rect(cell, "poly", pch_x - GATE_L / 2, pch_y, pch_x + GATE_L / 2,
          p_y0 + REPLICA_PRECHARGE_W + ENDCAP)
     poly_contact(cell, pch_x, pch_y)
@@ -528,44 +454,44 @@ def draw_replica_column(library):
     ptap_top_y = cap_y1 + TAP_DIFF_GAP
     height = ptap_top_y + CUT + 2 * TAP_AROUND + TAP_INSET
     tap_x0, tap_x1 = TAP_INSET, width - TAP_INSET
-    for y in (ptap_low_y, ptap_mid_y, ptap_top_y):
+    for y in (ptap_mid_y, ptap_top_y):
         mcon_at(cell, vss_x, tap_row(cell, tap_x0, tap_x1, y))
+    ptap_mid = ptap_mid_y + CUT / 2 + TAP_AROUND
     ntap_mid = tap_row(cell, tap_x0, tap_x1, ntap_y)
     mcon_at(cell, pad_x["vdd"], ntap_mid)
-    rect(cell, "met1", vss_x - M1_TRACK / 2, ptap_low_mid - CUT / 2 - M1_END,
+    mcon_at(cell, pad_x["vss"], ptap_mid)
+    rect(cell, "met1", vss_x - M1_TRACK / 2, ptap_mid - CUT / 2 - M1_END,
          vss_x + M1_TRACK / 2, height - TAP_INSET - TAP_AROUND + M1_END)
+    rect(cell, "met1", pad_x["vss"] - M1_TRACK / 2, ptap_mid - CUT / 2 - M1_END,
+         pad_x["vss"] + M1_TRACK / 2, pad_top["vss"])
     rect(cell, "met1", rbl_x - M1_TRACK / 2, rbl_y0, rbl_x + M1_TRACK / 2, cap_mid)
     rect(cell, "met1", pad_x["vdd"] - M1_TRACK / 2, ntap_mid - CUT / 2 - M1_END,
          pad_x["vdd"] + M1_TRACK / 2, pad_top["vdd"])
 
     rect(cell, "nwell", 0, well_y0, width, well_y1)
-    ptap_low_edge = (ptap_low_y + CUT + 2 * TAP_AROUND + n_y0) / 2
-    p_edge = p_y0 - IMPLANT_AROUND - 0.10
     ntap_edge = (p_top + ntap_y) / 2
     ptap_mid_edge = (ntap_top + ptap_mid_y) / 2
     pairs_edge = (ptap_mid_top + pairs_y0) / 2
     top_edge = (cap_y1 + ptap_top_y) / 2
-    rect(cell, "psdm", 0, 0, width, ptap_low_edge)
-    rect(cell, "nsdm", 0, ptap_low_edge, width, p_edge)
-    rect(cell, "psdm", 0, p_edge, width, ntap_edge)
+    rect(cell, "psdm", 0, 0, width, ntap_edge)
     rect(cell, "nsdm", 0, ntap_edge, width, ptap_mid_edge)
     rect(cell, "psdm", 0, ptap_mid_edge, width, pairs_edge)
     rect(cell, "nsdm", 0, pairs_edge, width, top_edge)
     rect(cell, "psdm", 0, top_edge, width, height)
 
-    # code bits that only the level above uses
-    for index, net in enumerate(("c0", "c1")):
-        x_unused = 0.40 + 0.60 * index
-        rect(cell, "met1", x_unused - M1_TRACK / 2, n_y0, x_unused + M1_TRACK / 2, n_y1)
-        label(cell, net, x_unused, (n_y0 + n_y1) / 2)
+    for net, code_net in zip(UNUSED_PORTS, ("c2", "c1", "c0")):
+        x_unused = pad_x[code_net]
+        rect(cell, "met1", x_unused - M1_TRACK / 2, p_y0, x_unused + M1_TRACK / 2, p_top)
+        label(cell, net, x_unused, (p_y0 + p_top) / 2)
 
     # ports
     label(cell, "rbl", rbl_x, pairs_y0 + pair_pitch / 2)
     label(cell, "rwl", rwl_x, (rwl_y0 + rwl_y1) / 2)
     label(cell, "pch_b", pch_x, pch_y)
-    label(cell, "c2", pad_x["c2"], pad_top["c2"])
+    for net in ("c0", "c1", "c2"):
+        label(cell, net, pad_x[net], pad_top[net])
     label(cell, "vdd", pad_x["vdd"], ntap_mid)
-    label(cell, "vss", vss_x, ptap_low_mid)
+    label(cell, "vss", vss_x, ptap_mid)
     return cell
 
 
