@@ -37,7 +37,7 @@ SCALARS = [
     ("margin_tau_ps",        "ps",    "added margin resolve time for each factor e less overdrive"),
     ("out_rise_ps",          "ps",    "amplifier output at vdd/2 to a rising dout pin at vdd/2"),
     ("out_fall_ps",          "ps",    "amplifier output at vdd/2 to a falling dout pin at vdd/2"),
-    ("margin_threshold_mv",  "mV",    "reference split that the margin amplifier needs to read the known 0"),
+    ("margin_threshold_mv",  "mV",    "reference split that the margin amplifier needs to read the known 0 in the column"),
     ("offset_mv_{b}",        "mV",    "data amplifier {b} offset, sbl above sblb needed to read a 1"),
     ("cell_factor_{w}_{b}",  "1",     "read current of the cell of word {w}, bit {b}, against the nominal bitcell"),
     ("ref_cell_factor",      "1",     "read current of ref_cell against its nominal"),

@@ -94,7 +94,8 @@ def block_figures():
     figures = {"clock_q_ps": 200.0, "decode_ps": 470.0, "lead_ps": 130.0,
                "data_slope_mv_per_ps": 4.9, "data_lag_ps": 27.0,
                "ref_slope_mv_per_ps": 3.9, "ref_lag_ps": 24.0,
-               "out_rise_ps": 113.0, "out_fall_ps": 147.0, "margin_mv": 93.0}
+               "out_rise_ps": 113.0, "out_fall_ps": 147.0, "margin_mv": 93.0,
+               "threshold_mv": 111.0, "threshold_trim_um": 3.2}
     for code in range(8):
         figures.update({f"trip_ps_{code}": 100.0 - code, f"sae_ps_{code}": 230.0,
                         f"cut_ps_{code}": 200.0})
@@ -113,7 +114,16 @@ def test_derive_gives_every_parameter():
     assert values["resolve_tau_ps"] == pytest.approx(15.0)
     assert values["margin_overdrive_mv"] == pytest.approx(187.0)
     assert values["margin_tau_ps"] == pytest.approx(35.0)
-    assert values["margin_threshold_mv"] == 93.0 and values["trip_ps_3"] == 97.0
+    assert values["margin_threshold_mv"] == 111.0 and values["trip_ps_3"] == 97.0
+
+
+def test_derive_takes_the_column_threshold_not_the_static_offset():
+    figures = block_figures()
+    figures["threshold_mv"], figures["margin_mv"] = 85.0, 120.0
+    assert bench.derive(figures)["margin_threshold_mv"] == 85.0
+    del figures["threshold_mv"]
+    with pytest.raises(KeyError):
+        bench.derive(figures)
 
 
 def test_derive_fails_without_margin_points():

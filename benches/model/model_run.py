@@ -51,7 +51,8 @@ def block_figures():
                                optional=[f"margin_resolve_ps_{run}" for run in LATCH_RUNS]))
     figures.update(decks.run("output_driver", ["out_rise_ps", "out_fall_ps"]))
     figures.update(decks.run("sa_offset", ["margin_mv"], params={"margin": 1},
-                             deck_path=ROOT / "benches" / "sa_offset.sp", tag="margin_threshold"))
+                             deck_path=ROOT / "benches" / "sa_offset.sp", tag="margin_offset"))
+    figures.update(decks.run("margin_threshold", ["threshold_mv", "threshold_trim_um"]))
     return figures
 
 
@@ -79,12 +80,15 @@ def derive(figures):
     values["resolve_ps"], values["resolve_split_mv"], values["resolve_tau_ps"] = \
         latch_law(data, SMALLEST_SPLIT_MV)
 
-    threshold = figures["margin_mv"]
-    margin = [(figures[f"margin_split_mv_{run}"] - threshold, figures[f"margin_resolve_ps_{run}"])
+    # The resolve law is fitted about the static offset, because the latch
+    # deck applies its split directly. The decision takes the threshold from
+    # the column's read sequence, which lies above it.
+    offset = figures["margin_mv"]
+    margin = [(figures[f"margin_split_mv_{run}"] - offset, figures[f"margin_resolve_ps_{run}"])
               for run in LATCH_RUNS if f"margin_resolve_ps_{run}" in figures]
     values["margin_resolve_ps"], values["margin_overdrive_mv"], values["margin_tau_ps"] = \
         latch_law(margin, SMALLEST_OVERDRIVE_MV)
-    values["margin_threshold_mv"] = threshold
+    values["margin_threshold_mv"] = figures["threshold_mv"]
 
     # nominal devices: no offset, every cell at its nominal current
     for bit in range(model_params.BITS):
