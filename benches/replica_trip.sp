@@ -1,4 +1,4 @@
-replica_trip: replica bitline trip at code 5
+replica_trip: replica bitline trip at code 3
 
 * ============================================================================
 * replica_trip.sp : replica column discharge into the trip detector
@@ -21,15 +21,15 @@ xbpch pch_src vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_4
 vrwl  rwl_src 0 pwl(0 0 {t_launch - 0.1n} 0 {t_launch} {vdd})
 xbrwl rwl_src vss vss vdd vdd rwl sky130_fd_sc_hd__buf_4
 
-* code 5 from the register side
+* code 3 from the register side, 4 cells on rbl at the crossing of tt
 vhi   code_hi 0 {vdd}
 vlo   code_lo 0 0
 xbc0  code_hi vss vss vdd vdd c0  sky130_fd_sc_hd__buf_4
 xbc0b code_lo vss vss vdd vdd c0b sky130_fd_sc_hd__buf_4
-xbc1  code_lo vss vss vdd vdd c1  sky130_fd_sc_hd__buf_4
-xbc1b code_hi vss vss vdd vdd c1b sky130_fd_sc_hd__buf_4
-xbc2  code_hi vss vss vdd vdd c2  sky130_fd_sc_hd__buf_4
-xbc2b code_lo vss vss vdd vdd c2b sky130_fd_sc_hd__buf_4
+xbc1  code_hi vss vss vdd vdd c1  sky130_fd_sc_hd__buf_4
+xbc1b code_lo vss vss vdd vdd c1b sky130_fd_sc_hd__buf_4
+xbc2  code_lo vss vss vdd vdd c2  sky130_fd_sc_hd__buf_4
+xbc2b code_hi vss vss vdd vdd c2b sky130_fd_sc_hd__buf_4
 
 * ----------------------------------------------------------------------------
 * Replica column with the detector on rbl
