@@ -145,7 +145,8 @@ def codes(args):
     print(f"model, {args.draws} mismatch draws a corner, seed {args.seed}, every word written and read")
     print(f"spreads from 30 samples at tt: cell {100 * spread['cell']:.2f}%, ref_cell "
           f"{100 * spread['ref_cell']:.2f}%, data offset {spread['offset_mv']:.2f} mV, "
-          f"margin threshold {spread['margin_mv']:.2f} mV (applied at every corner)")
+          f"margin threshold {spread['margin_mv']:.2f} mV (the static offset's spread, applied "
+          f"about the in-column threshold at every corner)")
     print()
     print(f"{'corner':<8} {'threshold':>9} " + " ".join(f"{'c' + str(c):>5}" for c in range(8))
           + f" {'worst mV':>9} {'p1 mV':>7} {'below 120':>9} {'wrong':>6}")

@@ -98,7 +98,11 @@ def block_figures():
                "threshold_mv": 111.0, "threshold_trim_um": 3.2}
     for code in range(8):
         figures.update({f"trip_ps_{code}": 100.0 - code, f"sae_ps_{code}": 230.0,
-                        f"cut_ps_{code}": 200.0})
+                        f"cut_ps_{code}": 200.0 - 20.0 * code})
+        # straight-line splits with lags of 35 and 40 ps; code 0 saturates
+        close = 100.0 - code + 200.0 - 20.0 * code - 130.0
+        figures[f"column_split_mv_{code}"] = 4.9 * (close - 35.0) if code else 900.0
+        figures[f"column_ref_split_mv_{code}"] = 3.9 * (close - 40.0) if code else 850.0
     for run, split in enumerate((10.0, 50.0, 280.0, 560.0)):
         figures[f"split_mv_{run}"] = split
         figures[f"resolve_ps_{run}"] = law(250.0, 50.0, 15.0, split)
@@ -115,6 +119,42 @@ def test_derive_gives_every_parameter():
     assert values["margin_overdrive_mv"] == pytest.approx(187.0)
     assert values["margin_tau_ps"] == pytest.approx(35.0)
     assert values["margin_threshold_mv"] == 111.0 and values["trip_ps_3"] == 97.0
+
+
+def test_lags_fitted_from_the_column_splits():
+    values = bench.derive(block_figures())
+    assert values["data_lag_ps"] == pytest.approx(35.0)
+    assert values["ref_lag_ps"] == pytest.approx(40.0)
+
+
+def test_lag_uses_only_splits_in_the_window():
+    figures = block_figures()
+    # a split below the window at code 7 and above it at code 0 would pull the
+    # lag either way if they were used
+    figures["column_ref_split_mv_7"] = 10.0
+    figures["column_ref_split_mv_0"] = 1500.0
+    assert bench.fitted_lag(figures, 3.9, "column_ref_split_mv") == pytest.approx(40.0)
+
+
+def test_lag_sign_follows_the_split():
+    figures = block_figures()
+    larger = dict(figures, column_ref_split_mv_4=figures["column_ref_split_mv_4"] + 39.0)
+    smaller = dict(figures, column_ref_split_mv_4=figures["column_ref_split_mv_4"] - 39.0)
+    base = bench.fitted_lag(figures, 3.9, "column_ref_split_mv")
+    assert bench.fitted_lag(larger, 3.9, "column_ref_split_mv") < base
+    assert bench.fitted_lag(smaller, 3.9, "column_ref_split_mv") > base
+
+
+def test_lag_fails_with_too_few_splits_in_the_window():
+    figures = block_figures()
+    for code in range(8):
+        figures[f"column_ref_split_mv_{code}"] = 5.0
+    figures["column_ref_split_mv_2"] = 100.0
+    with pytest.raises(bench.BenchError):
+        bench.fitted_lag(figures, 3.9, "column_ref_split_mv")
+    del figures["column_ref_split_mv_4"]
+    with pytest.raises(KeyError):
+        bench.fitted_lag(figures, 3.9, "column_ref_split_mv")
 
 
 def test_derive_takes_the_column_threshold_not_the_static_offset():

@@ -28,6 +28,10 @@ LATCH_RUNS = range(4)
 SMALLEST_SPLIT_MV = 20.0
 SMALLEST_OVERDRIVE_MV = 10.0
 
+# column splits that fit the lags, mV; below it the split is lost in the
+# edges, above it the bitline no longer falls in a straight line
+LAG_WINDOW_MV = (30.0, 300.0)
+
 
 class BenchError(RuntimeError):
     pass
@@ -53,6 +57,11 @@ def block_figures():
     figures.update(decks.run("sa_offset", ["margin_mv"], params={"margin": 1},
                              deck_path=ROOT / "benches" / "sa_offset.sp", tag="margin_offset"))
     figures.update(decks.run("margin_threshold", ["threshold_mv", "threshold_trim_um"]))
+    for code in CODES:
+        split = decks.run("column_codes", ["split_mv", "ref_split_mv"], params={"code": code},
+                          deck_path=ROOT / "benches" / "column_codes.sp", tag=f"column_code_{code}")
+        figures[f"column_split_mv_{code}"] = split["split_mv"]
+        figures[f"column_ref_split_mv_{code}"] = split["ref_split_mv"]
     return figures
 
 
@@ -66,15 +75,38 @@ def latch_law(points, floor):
     return t_low, low, (t_low - t_high) / math.log(high / low)
 
 
+def fitted_lag(figures, slope, split_name):
+    """Lag that makes the model's straight-line split meet the column's, averaged over the
+    codes whose column split lies in the window.
+
+    The model opens the word line from the lead to the earlier of SAE and the
+    cut. Near the crossing that window is about 100 ps, comparable with the word
+    line's own edges, so the lag of a word line held open undercounts the time
+    lost at both ends.
+    """
+    low, high = LAG_WINDOW_MV
+    lags = []
+    for code in CODES:
+        split = figures[f"{split_name}_{code}"]
+        if low <= split <= high:
+            close = figures[f"trip_ps_{code}"] + min(figures[f"sae_ps_{code}"],
+                                                     figures[f"cut_ps_{code}"])
+            lags.append(close - figures["lead_ps"] - split / slope)
+    if len(lags) < 2:
+        raise BenchError(f"fewer than two column splits of {split_name} within {low} to {high} mV")
+    return sum(lags) / len(lags)
+
+
 def derive(figures):
     """The model's parameter values from the block figures."""
     values = {name: figures[name] for name in ("clock_q_ps", "decode_ps", "lead_ps",
-                                               "data_slope_mv_per_ps", "data_lag_ps",
-                                               "ref_slope_mv_per_ps", "ref_lag_ps",
+                                               "data_slope_mv_per_ps", "ref_slope_mv_per_ps",
                                                "out_rise_ps", "out_fall_ps")}
     for stage in ("trip", "sae", "cut"):
         for code in CODES:
             values[f"{stage}_ps_{code}"] = figures[f"{stage}_ps_{code}"]
+    values["data_lag_ps"] = fitted_lag(figures, values["data_slope_mv_per_ps"], "column_split_mv")
+    values["ref_lag_ps"] = fitted_lag(figures, values["ref_slope_mv_per_ps"], "column_ref_split_mv")
 
     data = [(figures[f"split_mv_{run}"], figures[f"resolve_ps_{run}"]) for run in LATCH_RUNS]
     values["resolve_ps"], values["resolve_split_mv"], values["resolve_tau_ps"] = \
