@@ -293,8 +293,12 @@ def tap_row(cell, x0, x1, y0):
 REPLICA_ACCESS_W    = 0.60    # access-size device on rbl
 REPLICA_PULLDOWN_W  = 1.20    # pull-down-size device on rwl
 REPLICA_PRECHARGE_W = 1.00
-REPLICA_CAP_W       = 1.0    # rbl gate capacitor
+REPLICA_CAP_W       = 1.00    # rbl gate capacitor
 REPLICA_CAP_L       = 0.35
+
+# The capacitor moves every code's split together. Its length puts the
+# reference split at tt about 25 mV either side of the margin amplifier's
+# in-column threshold on the two counts around the crossing.
 
 LOGIC_PITCH   = 0.70          # room for an li strap between gate contacts
 PAD_STEP      = 0.65          # npc.2 between split pads
