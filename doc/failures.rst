@@ -375,3 +375,17 @@ cell is said to be extracted.
    code 4. At codes 4 and 5 the stage times lie within about 5 ps of the
    column bench, and the access time at tt agrees within 0.1%. The
    difference is listed.
+
+6.2 Model passing one code above the transistors
+   With the replica map of 1 to 8 cells and the in-column threshold of
+   110.2 mV at tt, the model calibrated to code 3 and the short read of the
+   macro to code 2, so the model bench printed no access error. The model
+   gave 183, 133 and 79 mV of reference split at codes 3, 4 and 5 where the
+   forced-code sweep gives 141, 85 and 46 mV. Its lags came from a word line
+   held open, 27.7 ps for the data and 24.2 ps for the reference, while near
+   the crossing the word line is open for about 100 ps and loses more at
+   both edges. The lags are now fitted to the column's own splits at the
+   corner, over the codes whose split lies between 30 and 300 mV, which
+   gives 35.5 and 34.4 ps at tt. Each code's lag in that fit lies within
+   about 3 ps of the mean, and the model then gives 144 and 94 mV at codes
+   3 and 4 and lands on code 2, as the macro does.
