@@ -40,7 +40,9 @@ HEADER = """\
 
 def fet(name, drain, gate, source, kind, width, length, drain_end, source_end):
     body = "vdd" if kind == "pfet" else "vss"
-    area = lambda end: f"{width * end:.4g}"
+
+    def area(end):
+        return f"{width * end:.4g}"
 
     # a shared junction is not bounded on the side of the other gate
     def perimeter(end):
