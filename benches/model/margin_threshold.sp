@@ -66,13 +66,15 @@ while failed = 0 and step < 8
   reset
   run
   let half = v(vdd)[0] / 2
-  let ref_high = -1
-  let ref_low  = -1
-  let margin   = -1
+  let ref_high = -100
+  let ref_low  = -100
+  let margin   = -100
   meas tran ref_high find v(xcol.xref.sblb) when v(xcol.sae)=$&half rise=2
   meas tran ref_low  find v(xcol.xref.sbl)  when v(xcol.sae)=$&half rise=2
   meas tran margin   find v(margin_ok) at=19.5n
-  if ref_high < 0 or ref_low < 0 or margin < 0
+  * a failed measure keeps the -100 set here; margin_ok may settle a few uV
+  * below zero, so zero is no sentinel
+  if ref_high < -50 or ref_low < -50 or margin < -50
     echo margin_threshold: measure missing at trim $&trim_now
     let failed = 1
     break
