@@ -121,6 +121,12 @@ cell is said to be extracted.
    one more halving to keep its step. The threshold at tt moved from 93.3 to
    93.6 mV.
 
+2.10 Margin threshold search stopped at a failing read
+   The model's margin threshold deck took a negative margin_ok as a missing
+   measure. At ss_cold and fs_cold a failing read leaves margin_ok a few uV
+   below zero, so the search stopped there and the parameter bench failed.
+   A missing measure now keeps -100 V, which no node of the column reaches.
+
 3 Read path
 ===========
 
