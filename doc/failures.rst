@@ -121,6 +121,12 @@ cell is said to be extracted.
    one more halving to keep its step. The threshold at tt moved from 93.3 to
    93.6 mV.
 
+2.10 Margin threshold search stopped at a failing read
+   The model's margin threshold deck took a negative margin_ok as a missing
+   measure. At ss_cold and fs_cold a failing read leaves margin_ok a few uV
+   below zero, so the search stopped there and the parameter bench failed.
+   A missing measure now keeps -100 V, which no node of the column reaches.
+
 3 Read path
 ===========
 
@@ -374,6 +380,20 @@ cell is said to be extracted.
    write bench at ss_cold it rose 235 ps later after the clock edge than
    before, 45 ps of it from the clock gates on the clk pin.
 
+3.19 Calibration landing on one code at every corner
+   The replica map turned on 1, 1, 1, 1, 2, 4, 8 or 16 cells. Near the
+   margin threshold the data word line is open for only about 100 ps, which
+   is comparable with its own edges and the copy's lag, so the split fell
+   3.9 to 26 times between 4 and 8 cells (sweep K3). Every corner and every
+   sample passed at 4 cells and guarded to 2, with 450 to 650 mV of data
+   split. The map now turns on 1 to 8 cells, the code bits adding 1, 2 and 4
+   cells to one that is always on, and 8 dummy cells keep the rwl load and
+   the rbl junctions of 16 cells. The enable gates are gone. The rbl gate
+   capacitor was shortened from 1.2 to 0.35 um, which puts the reference
+   split at tt at 141 and 85 mV on the counts either side of the crossing,
+   30 and 26 mV from the in-column threshold of 111 mV. Each step then
+   divides the split by 1.5 to 2.4 at the crossing of every corner.
+
 4 Layout
 ========
 
@@ -462,3 +482,17 @@ cell is said to be extracted.
    follows the bitline until the word line falls, so the transistors'
    split at code 5 still passes. The model's closing rule and the read
    mux's closing at SAE must be settled together, and this is not fixed.
+
+6.3 Model passing one code above the transistors
+   With the replica map of 1 to 8 cells and the in-column threshold of
+   110.2 mV at tt, the model calibrated to code 3 and the short read of the
+   macro to code 2, so the model bench printed no access error. The model
+   gave 183, 133 and 79 mV of reference split at codes 3, 4 and 5 where the
+   forced-code sweep gives 141, 85 and 46 mV. Its lags came from a word line
+   held open, 27.7 ps for the data and 24.2 ps for the reference, while near
+   the crossing the word line is open for about 100 ps and loses more at
+   both edges. The lags are now fitted to the column's own splits at the
+   corner, over the codes whose split lies between 30 and 300 mV, which
+   gives 35.5 and 34.4 ps at tt. Each code's lag in that fit lies within
+   about 3 ps of the mean, and the model then gives 144 and 94 mV at codes
+   3 and 4 and lands on code 2, as the macro does.
