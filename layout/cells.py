@@ -514,6 +514,8 @@ CUT_N_W         = 3.00
 CUT_P_W         = 1.00
 FOOTER_N_W      = 1.00
 FOOTER_P_W      = 2.00
+DELAY_N_W       = 1.00
+DELAY_P_W       = 2.00
 
 STAGE_PITCH     = CUT + 2 * CONTACT_GATE + GATE_L
 STAGE_GAP       = 1.20        # last slot to the first slot of the next stage
@@ -525,11 +527,14 @@ SAE_STAGES = [
     ("rbl",    "trip",   DETECTOR_N_W,  1, DETECTOR_P_W,  4),
     ("trip",   "cut_b",  CUT_N_W,       2, CUT_P_W,       1),
     ("cut_b",  "wlf",    FOOTER_N_W,    1, FOOTER_P_W,    2),
-    ("wlf",    "sae_b",  PREDRIVER_N_W, 2, PREDRIVER_P_W, 1),
+    ("wlf",    "sae_d1", DELAY_N_W,     1, DELAY_P_W,     2),
+    ("sae_d1", "sae_d2", DELAY_N_W,     1, DELAY_P_W,     2),
+    ("sae_d2", "sae_b",  PREDRIVER_N_W, 2, PREDRIVER_P_W, 1),
     ("sae_b",  "sae",    DRIVER_N_W,    2, DRIVER_P_W,    4),
 ]
 # channel row of each net; nets in one row occupy disjoint spans
-SAE_TRACKS = {"rbl": 0, "cut_b": 0, "sae_b": 0, "pch_b": 1, "wlf": 1, "sae": 1, "trip": 2}
+SAE_TRACKS = {"rbl": 0, "cut_b": 0, "sae_d1": 0, "sae_b": 0, "pch_b": 1, "wlf": 1, "sae": 1,
+              "trip": 2, "sae_d2": 2}
 
 
 def draw_sae_gen(library):

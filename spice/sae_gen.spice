@@ -34,17 +34,19 @@ xcu_p  cut_b  trip   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=
 * Sense enable
 * ----------------------------------------------------------------------------
 
-* SAE follows cut_b through three stages. The word lines fall four stages
-* after cut_b, so SAE leads their fall by a little.
+* SAE follows cut_b through five stages, one more than the word lines'
+* four, so the amplifiers fire just after the word lines have fallen.
 
 * Charge per read, node by node at 1.2 fF per um of gate and 0.7 fF per um
 * of drain, all full swing at 1.8 V:
 *   trip   detector and cut drains, cut and accelerator gates, wire  15 fF
 *   cut_b  enable NAND inputs 21 um, wlf stage, drains, wire         38 fF
-*   wlf    drains, predriver gates 4.5 um, wire                       9 fF
+*   wlf    drains, delay gates 3 um, wire                             7 fF
+*   sae_d1 drains, delay gates 3 um                                   6 fF
+*   sae_d2 drains, predriver gates 4.5 um                             7 fF
 *   sae_b  predriver drains, driver gates 15 um                      20 fF
 *   sae    as below                                                   77 fF
-* 159 fF, 0.52 pJ. With the replica bitline (33 fF) and the copy (about
+* 170 fF, 0.55 pJ. With the replica bitline (33 fF) and the copy (about
 * 25 fF) the group comes to about 0.70 pJ, against about 0.95 pJ when cut_b
 * carried a 2 um P in each of the seventeen drivers and wlf their footer.
 
@@ -52,9 +54,18 @@ xcu_p  cut_b  trip   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=
 xft_n  wlf    cut_b  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xft_p  wlf    cut_b  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
+* delay pair
+* The word lines fall four stages after cut_b and SAE would follow it by
+* three, so SAE fired while the word line was still open and the split kept
+* growing after the decision. Two more stages put SAE just after the fall.
+xd1_n  sae_d1 wlf    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xd1_p  sae_d1 wlf    vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xd2_n  sae_d2 sae_d1 vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xd2_p  sae_d2 sae_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
 * predriver
-xpd_n  sae_b  wlf    vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xpd_p  sae_b  wlf    vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xpd_n  sae_b  sae_d2 vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xpd_p  sae_b  sae_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * driver
 * SAE load, gate by gate: 8 sense_amp and 1 margin_sa at 6.4 fF each
