@@ -11,10 +11,10 @@ import rawfile
 
 DOUT = [f"q{bit}" for bit in range(8)]
 
-# share of the 3.6 pJ read budget, pJ
+# share of the 3.9 pJ read budget, pJ
 BUDGET = {
-    "bitline": 0.5, "sae": 0.7, "timing": 1.1, "output": 0.5,
-    "wordline": 0.4, "amp": 0.2, "register": 0.2,
+    "bitline": 0.25, "sae": 0.70, "timing": 0.95, "output": 0.50,
+    "wordline": 0.40, "amp": 0.95, "register": 0.15,
 }
 
 

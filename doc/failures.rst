@@ -394,6 +394,26 @@ cell is said to be extracted.
    30 and 26 mV from the in-column threshold of 111 mV. Each step then
    divides the split by 1.5 to 2.4 at the crossing of every corner.
 
+3.20 SAE ahead of the word-line fall
+   With the cut through the enable gates, the data word lines fell four
+   stages after cut_b and SAE three, so at tt SAE crossed vdd/2 while the
+   word line was still at 1.7 V, 50 ps before its fall. In the column at tt
+   (code 2, commit 510b371) the read bitline went on falling from 1.54 to
+   1.33 V after SAE, and the 1 um pass devices left the amplifier input
+   about 200 mV behind the bitline, so the split at SAE was 112 mV while
+   the bitline swung 520 mV. The forced-code sweep passed the margin read
+   at code 4 with 33 mV of reference split at SAE, because the amplifier
+   decided on a split that was still growing. Two inverters of 1.0 and
+   2.0 um now sit between wlf and the SAE predriver, so the word line is
+   below vdd/2 5 to 18 ps before SAE at every corner (sae_delay, extracted
+   sae_gen). At tt the column then calibrates to code 3 with 213 mV at the
+   inputs and 270 mV of bitline swing, and the high bitline falls 78 mV
+   after SAE, until the mux closes. The trip-to-SAE delay grew to 251 ps at
+   tt and 360 ps at ss_cold (listed). The split now falls steeply between
+   the last passing and first failing count at ss_cold (5.5 times between
+   5 and 6 cells) and fs_cold (3.0 times between 6 and 7 cells), because
+   the word line's pulse near the threshold is as short as its own edges.
+
 4 Layout
 ========
 
