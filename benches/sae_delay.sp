@@ -69,31 +69,32 @@ xsa7  sae vdd vss sae_load
 xsa8  sae vdd vss sae_load
 csae  sae vss 6f
 
-* enables, with clk and wl_en_d held high so that only cut_b moves wlg_b
-xtim  vdd vss vss vss vdd cut_b ck ckb pch_t wl_en rwl_enb wlg_b wr
+* enables, with clk and wl_en_d held high so that only cut_b moves wlg0_b
+xtim  vdd vss vss vss vss vdd vdd cut_b ck ckb pch_t wl_en rwl_enb wlg0_b wlg1_b wr
 +     wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl
 ccut  cut_b vss 5f
-cwlg  wlg_b vss 8f
+cwlg0 wlg0_b vss 4f
+cwlg1 wlg1_b vss 4f
 
 * seventeen word-line drivers, row 0 selected and open
 * Row 0 carries its 17 cells and strap, the others are deselected, and the
 * replica driver loads rwl_enb only.
-xwl0   vss wlg_b wl0   vdd vss wl_driver
-xwl1   vdd wlg_b wl1   vdd vss wl_driver
-xwl2   vdd wlg_b wl2   vdd vss wl_driver
-xwl3   vdd wlg_b wl3   vdd vss wl_driver
-xwl4   vdd wlg_b wl4   vdd vss wl_driver
-xwl5   vdd wlg_b wl5   vdd vss wl_driver
-xwl6   vdd wlg_b wl6   vdd vss wl_driver
-xwl7   vdd wlg_b wl7   vdd vss wl_driver
-xwl8   vdd wlg_b wl8   vdd vss wl_driver
-xwl9   vdd wlg_b wl9   vdd vss wl_driver
-xwl10  vdd wlg_b wl10  vdd vss wl_driver
-xwl11  vdd wlg_b wl11  vdd vss wl_driver
-xwl12  vdd wlg_b wl12  vdd vss wl_driver
-xwl13  vdd wlg_b wl13  vdd vss wl_driver
-xwl14  vdd wlg_b wl14  vdd vss wl_driver
-xwl15  vdd wlg_b wl15  vdd vss wl_driver
+xwl0   vss wlg0_b wl0   vdd vss wl_driver
+xwl1   vdd wlg0_b wl1   vdd vss wl_driver
+xwl2   vdd wlg0_b wl2   vdd vss wl_driver
+xwl3   vdd wlg0_b wl3   vdd vss wl_driver
+xwl4   vdd wlg0_b wl4   vdd vss wl_driver
+xwl5   vdd wlg0_b wl5   vdd vss wl_driver
+xwl6   vdd wlg0_b wl6   vdd vss wl_driver
+xwl7   vdd wlg0_b wl7   vdd vss wl_driver
+xwl8   vdd wlg1_b wl8   vdd vss wl_driver
+xwl9   vdd wlg1_b wl9   vdd vss wl_driver
+xwl10  vdd wlg1_b wl10  vdd vss wl_driver
+xwl11  vdd wlg1_b wl11  vdd vss wl_driver
+xwl12  vdd wlg1_b wl12  vdd vss wl_driver
+xwl13  vdd wlg1_b wl13  vdd vss wl_driver
+xwl14  vdd wlg1_b wl14  vdd vss wl_driver
+xwl15  vdd wlg1_b wl15  vdd vss wl_driver
 xrwl   vss rwl_enb rwl_d vdd vss wl_driver
 xrow0   vdd vdd wl0 vdd vss tied_cell
 xrow1   vdd vdd wl0 vdd vss tied_cell
@@ -114,8 +115,8 @@ xrow15  vdd vdd wl0 vdd vss tied_cell
 xrow16  vdd vdd wl0 vdd vss tied_cell
 cwl0  wl0 vss 8.5f
 
-* sae_copy from a sharp edge, into its load in timing_ctl (the wlg_b
-* NAND, late_b and the two write-enable gates) and 2 fF of wire
+* sae_copy from a sharp edge, into its load in timing_ctl (the two wlg_b
+* NAND gates, late_b and the two write-enable gates) and 2 fF of wire
 vcin  cin_src 0 pwl(0 0 {t_launch - 0.1n} 0 {t_launch} {vdd})
 xbcin cin_src vss vss vdd vdd cin sky130_fd_sc_hd__buf_4
 xcopy cin cout vdd vss sae_copy

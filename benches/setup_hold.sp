@@ -38,8 +38,8 @@ cwd   d vss 3f
 * Clock tree with its seven registers, and the two stopped gates on clk
 * ----------------------------------------------------------------------------
 
-xtim  clk vss vss vss vss vdd ck ckb pch_b wl_en rwl_enb wlg_b wr wen_data wen_ref
-+     wsel0 wsel1 wsel_ref vdd vss timing_ctl
+xtim  clk vss vss vss vss vdd vss vdd ck ckb pch_b wl_en rwl_enb wlg0_b wlg1_b wr
++     wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl
 cwck  ck  vss 12f
 cwckb ckb vss 12f
 

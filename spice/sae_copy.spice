@@ -16,7 +16,7 @@ xpo_n inb    in     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29    as=
 xpo_p inb    in     vdd vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145   as=0.145   pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
-* Copied stages, a quarter of sae_gen, the enable gate and one driver
+* Copied stages, a quarter of sae_gen, half of one enable gate, one driver
 * ----------------------------------------------------------------------------
 
 * detector
@@ -28,6 +28,8 @@ xcu_n cut_b  trip   vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175  as=
 xcu_p cut_b  trip   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * enable gate cut input, with four drivers' NOR inputs as load
+* Each half enable gate in timing_ctl drives eight drivers with a 7 um cut P,
+* so this stage is half of one.
 xen_p enc    cut_b  vdd vdd sky130_fd_pr__pfet_01v8 w=3.5  l=0.15 ad=1.015   as=1.015   pd=7.58  ps=7.58
 xen_n enc    cut_b  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145   as=0.145   pd=1.58  ps=1.58
 xel_p vdd    enc    vdd vdd sky130_fd_pr__pfet_01v8 w=8.8  l=0.15 ad=2.552   as=2.552   pd=18.18 ps=18.18
@@ -42,7 +44,7 @@ xrs_n inr    in     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218  as=
 xrs_p inr    in     vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * driver output gate, out = nor(nrc, inr)
-* It drives the wlg_b gate in timing_ctl itself, so its P is several times
+* It drives both wlg_b gates in timing_ctl itself, so its P is several times
 * the driver's, and that is the copy's lag. inr turns the series P off at
 * once when wl_en falls, so the reset never fights the pull-up.
 xgt_p1 sgt   nrc    vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=1.45    as=2.9     pd=10.29 ps=20.58

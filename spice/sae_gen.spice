@@ -24,8 +24,8 @@ xac_b  acc    pch_b  vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.29   as=
 * Word-line cut
 * ----------------------------------------------------------------------------
 
-* cut_b runs to the bottom input of the two enable NAND3 gates in
-* timing_ctl, about 21 um of gate and 5 fF of wire, and to the first SAE
+* cut_b runs to the bottom input of the three enable NAND3 gates in
+* timing_ctl, about 27 um of gate and 5 fF of wire, and to the first SAE
 * stage below.
 xcu_n  cut_b  trip   vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xcu_p  cut_b  trip   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58

@@ -2,8 +2,8 @@
 * timing_ctl.spice : clock tree, word-line enables, precharge and write enables
 * ============================================================================
 
-.subckt timing_ctl clk we_q ref_we_q a0_q wl_en_d cut_b ck ckb pch_b wl_en
-+ rwl_enb wlg_b wr wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss
+.subckt timing_ctl clk we_q ref_we_q a0_q a4_q a4_qb wl_en_d cut_b ck ckb pch_b
++ wl_en rwl_enb wlg0_b wlg1_b wr wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss
 
 * ----------------------------------------------------------------------------
 * Clock tree
@@ -78,21 +78,39 @@ xd_yp  clk_dly  drow     vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872
 
 * wl_en = clk_dly.ck, with clk_dly next to the output for a fast rise.
 * The trip ends the word lines in their drivers, so wl_en holds until the
-* falling clock edge. The inverter drives the wlg_b gate and sae_copy.
+* falling clock edge. The inverter drives the rwl_enb gate and sae_copy.
+* wl_en carries 5.7 um of the rwl_enb gate, 2.9 um of sae_copy inputs, 2 fF
+* of wire and 2.5 um of drain, 14 fF. The inverter is sized to that load so
+* the wl_en edge into rwl_enb and the copy stays as it was at 31 fF.
 xe_n1  wlnb     clk_dly  se1 vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.2175 pd=3.58  ps=1.79
 xe_n2  se1      ck       vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.2175 as=0.435  pd=1.79  ps=3.58
 xe_p1  wlnb     clk_dly  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
 xe_p2  wlnb     ck       vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
-xe_in  wl_en    wlnb     vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xe_ip  wl_en    wlnb     vdd vdd sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xe_in  wl_en    wlnb     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xe_ip  wl_en    wlnb     vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+
+* half enables, en0 = wl_en./a4_q and en1 = wl_en.a4_q
+* Each is a NOR on wlnb, one stage from wlnb like wl_en, so it rises and
+* falls with it. a4_q settles a register delay after the clock edge, long
+* before clk_dly, so its P sits on the supply side.
+* Each carries 7.75 um of its half's NAND3, 1 fF of wire and 4 um of
+* drain, 13 fF. Only the selected one swings in a read.
+xh0_pa sh0      a4_q     vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
+xh0_pe en0      wlnb     sh0 vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.29   pd=4.58  ps=2.29
+xh0_na en0      a4_q     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xh0_ne en0      wlnb     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xh1_pa sh1      a4_qb    vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58
+xh1_pe en1      wlnb     sh1 vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.29   pd=4.58  ps=2.29
+xh1_na en1      a4_qb    vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
+xh1_ne en1      wlnb     vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Word-line driver enables
 * ----------------------------------------------------------------------------
 
-* rwl_enb and wlg_b come from the same NAND3 scaled to their loads, so the
-* replica and data word lines pass the same gates after wl_en and wl_en_d.
-* The replica's copy has its spare input tied high in the middle. Its wl_en
+* rwl_enb and the two wlg_b halves come from the same NAND3 scaled to their
+* loads, so the replica and data word lines pass the same gates after wl_en
+* and wl_en_d. The replica's copy has its spare input tied high in the middle. Its wl_en
 * edge is slower than the wl_en_d edge, which about offsets the polarity
 * inverter at the input of sae_copy.
 * cut_b on the bottom input ends both word lines at the trip, through the
@@ -113,17 +131,27 @@ xr_p3  rwl_enb  cut_b    vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.4872
 xr_dp  vdd      rwl_enb  vdd vdd sky130_fd_pr__pfet_01v8 w=6.6  l=0.15 ad=1.914  as=1.914  pd=13.78 ps=13.78
 xr_dn  vss      rwl_enb  vss vss sky130_fd_pr__nfet_01v8 w=1.8  l=0.15 ad=0.522  as=0.522  pd=4.18  ps=4.18
 
-* sixteen drivers and the run past sixteen rows
-* wlg_b carries 16 NOR inputs of 3.2 um (61 fF), 8 fF of wire and about
-* 14 fF of its own drains, 83 fF. It swung once a read before the cut moved
-* here, so the cut adds only the wider cut P and NOR inputs, about 11 fF.
-* The cut P is the widest, because its rise starts the word-line fall.
-xg_nt  wlg_b    wl_en_d  sg  vss sky130_fd_pr__nfet_01v8 w=7.5  l=0.15 ad=2.175  as=1.0875 pd=15.58 ps=7.79
-xg_nm  sg       wl_en    sg2 vss sky130_fd_pr__nfet_01v8 w=7.5  l=0.15 ad=1.0875 as=1.0875 pd=7.79  ps=7.79
-xg_nb  sg2      cut_b    vss vss sky130_fd_pr__nfet_01v8 w=7.5  l=0.15 ad=1.0875 as=2.175  pd=7.79  ps=15.58
-xg_p1  wlg_b    wl_en_d  vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=1.16   as=2.32   pd=8.29  ps=16.58
-xg_p2  wlg_b    wl_en    vdd vdd sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=1.16   as=2.32   pd=8.29  ps=16.58
-xg_p3  wlg_b    cut_b    vdd vdd sky130_fd_pr__pfet_01v8 w=14.0 l=0.15 ad=2.03   as=4.06   pd=14.29 ps=28.58
+* two halves of eight drivers, rows 0 to 7 on wlg0_b and 8 to 15 on wlg1_b
+* Each wlg_b carries 8 NOR inputs of 3.2 um (31 fF), 4 fF of wire and about
+* 7 fF of its own drains, 42 fF. The unselected half holds high on its en
+* input, so a read swings 42 fF here and 13 fF on en against 83 fF on one
+* enable for all sixteen and 17 fF more on wl_en.
+* The gates are exactly half the former single one, so sae_copy, which copies
+* half of one of them, stays in step. The cut P is the widest, because its
+* rise starts the word-line fall.
+xg0_nt wlg0_b   wl_en_d  sg0 vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=0.5438 pd=8.08  ps=4.04
+xg0_nm sg0      en0      sh2 vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=0.5438 as=0.5438 pd=4.04  ps=4.04
+xg0_nb sh2      cut_b    vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=0.5438 as=1.0875 pd=4.04  ps=8.08
+xg0_p1 wlg0_b   wl_en_d  vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58   as=1.16   pd=4.29  ps=8.58
+xg0_p2 wlg0_b   en0      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58   as=1.16   pd=4.29  ps=8.58
+xg0_p3 wlg0_b   cut_b    vdd vdd sky130_fd_pr__pfet_01v8 w=7.0  l=0.15 ad=1.015  as=2.03   pd=7.29  ps=14.58
+
+xg1_nt wlg1_b   wl_en_d  sg1 vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=0.5438 pd=8.08  ps=4.04
+xg1_nm sg1      en1      sh3 vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=0.5438 as=0.5438 pd=4.04  ps=4.04
+xg1_nb sh3      cut_b    vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=0.5438 as=1.0875 pd=4.04  ps=8.08
+xg1_p1 wlg1_b   wl_en_d  vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58   as=1.16   pd=4.29  ps=8.58
+xg1_p2 wlg1_b   en1      vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=0.58   as=1.16   pd=4.29  ps=8.58
+xg1_p3 wlg1_b   cut_b    vdd vdd sky130_fd_pr__pfet_01v8 w=7.0  l=0.15 ad=1.015  as=2.03   pd=7.29  ps=14.58
 
 * ----------------------------------------------------------------------------
 * Precharge

@@ -64,27 +64,27 @@ xr_ref_we 0    ck_c ckb_c ref_weq ref_weqb vdd 0 input_reg
 * Timing path as in sram_core
 * ----------------------------------------------------------------------------
 
-xtiming   clk weq ref_weq a0q wl_en_d cut_b ck ckb pch_b wl_en rwl_enb wlg_b wr
-+         wen_data wen_ref wsel0 wsel1 wsel_ref vdd 0 timing_ctl
+xtiming   clk weq ref_weq a0q a4q a4qb wl_en_d cut_b ck ckb pch_b wl_en rwl_enb
++         wlg0_b wlg1_b wr wen_data wen_ref wsel0 wsel1 wsel_ref vdd 0 timing_ctl
 xsae_copy wl_en wl_en_d vdd 0 sae_copy
 xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb rowb0 rowb1 rowb2 rowb3 rowb4 rowb5 rowb6 rowb7
 +         rowb8 rowb9 rowb10 rowb11 rowb12 rowb13 rowb14 rowb15 vdd 0 row_decoder
-xwl0      rowb0  wlg_b wl0  vdd 0 wl_driver
-xwl1      rowb1  wlg_b wl1  vdd 0 wl_driver
-xwl2      rowb2  wlg_b wl2  vdd 0 wl_driver
-xwl3      rowb3  wlg_b wl3  vdd 0 wl_driver
-xwl4      rowb4  wlg_b wl4  vdd 0 wl_driver
-xwl5      rowb5  wlg_b wl5  vdd 0 wl_driver
-xwl6      rowb6  wlg_b wl6  vdd 0 wl_driver
-xwl7      rowb7  wlg_b wl7  vdd 0 wl_driver
-xwl8      rowb8  wlg_b wl8  vdd 0 wl_driver
-xwl9      rowb9  wlg_b wl9  vdd 0 wl_driver
-xwl10     rowb10 wlg_b wl10 vdd 0 wl_driver
-xwl11     rowb11 wlg_b wl11 vdd 0 wl_driver
-xwl12     rowb12 wlg_b wl12 vdd 0 wl_driver
-xwl13     rowb13 wlg_b wl13 vdd 0 wl_driver
-xwl14     rowb14 wlg_b wl14 vdd 0 wl_driver
-xwl15     rowb15 wlg_b wl15 vdd 0 wl_driver
+xwl0      rowb0  wlg0_b wl0  vdd 0 wl_driver
+xwl1      rowb1  wlg0_b wl1  vdd 0 wl_driver
+xwl2      rowb2  wlg0_b wl2  vdd 0 wl_driver
+xwl3      rowb3  wlg0_b wl3  vdd 0 wl_driver
+xwl4      rowb4  wlg0_b wl4  vdd 0 wl_driver
+xwl5      rowb5  wlg0_b wl5  vdd 0 wl_driver
+xwl6      rowb6  wlg0_b wl6  vdd 0 wl_driver
+xwl7      rowb7  wlg0_b wl7  vdd 0 wl_driver
+xwl8      rowb8  wlg1_b wl8  vdd 0 wl_driver
+xwl9      rowb9  wlg1_b wl9  vdd 0 wl_driver
+xwl10     rowb10 wlg1_b wl10 vdd 0 wl_driver
+xwl11     rowb11 wlg1_b wl11 vdd 0 wl_driver
+xwl12     rowb12 wlg1_b wl12 vdd 0 wl_driver
+xwl13     rowb13 wlg1_b wl13 vdd 0 wl_driver
+xwl14     rowb14 wlg1_b wl14 vdd 0 wl_driver
+xwl15     rowb15 wlg1_b wl15 vdd 0 wl_driver
 xrwl      wr     rwl_enb rwl vdd 0 wl_driver
 
 * replica bitline and sense enable, each amplifier's share of sae
@@ -159,7 +159,8 @@ cw_ckb_c     ckb_c     0 4f
 cw_pch_b     pch_b     0 1f
 cw_sae       sae       0 4.4f
 cw_cut_b     cut_b     0 5f
-cw_wlg_b     wlg_b     0 8f
+cw_wlg0_b    wlg0_b    0 4f
+cw_wlg1_b    wlg1_b    0 4f
 cw_rwl       rwl       0 4.8f
 cw_rbl       rbl       0 2f
 cw_a0q       a0q       0 5f

@@ -46,7 +46,7 @@ xic2   c2_src 0 0 vddb vddb c2b sky130_fd_sc_hd__inv_2
 * ----------------------------------------------------------------------------
 
 * a read: we, ref_we and a0 low
-xtiming   clk 0 0 0 wl_en_d cut_b ck ckb pch_b wl_en rwl_enb wlg_b wr
+xtiming   clk 0 0 0 0 vdd wl_en_d cut_b ck ckb pch_b wl_en rwl_enb wlg0_b wlg1_b wr
 +         wen_data wen_ref wsel0 wsel1 wsel_ref vdd 0 timing_ctl
 xsae_copy wl_en wl_en_d vdd 0 sae_copy
 xrwl      wr rwl_enb rwl vdd 0 wl_driver
@@ -66,22 +66,22 @@ xsa8      sae vdd 0 sae_load
 * Data word-line drivers, row 0 selected
 * ----------------------------------------------------------------------------
 
-xwl0      0   wlg_b wl0 vdd 0 wl_driver
-xwl1      vdd wlg_b wl1 vdd 0 wl_driver
-xwl2      vdd wlg_b wl2 vdd 0 wl_driver
-xwl3      vdd wlg_b wl3 vdd 0 wl_driver
-xwl4      vdd wlg_b wl4 vdd 0 wl_driver
-xwl5      vdd wlg_b wl5 vdd 0 wl_driver
-xwl6      vdd wlg_b wl6 vdd 0 wl_driver
-xwl7      vdd wlg_b wl7 vdd 0 wl_driver
-xwl8      vdd wlg_b wl8 vdd 0 wl_driver
-xwl9      vdd wlg_b wl9 vdd 0 wl_driver
-xwl10     vdd wlg_b wl10 vdd 0 wl_driver
-xwl11     vdd wlg_b wl11 vdd 0 wl_driver
-xwl12     vdd wlg_b wl12 vdd 0 wl_driver
-xwl13     vdd wlg_b wl13 vdd 0 wl_driver
-xwl14     vdd wlg_b wl14 vdd 0 wl_driver
-xwl15     vdd wlg_b wl15 vdd 0 wl_driver
+xwl0      0   wlg0_b wl0 vdd 0 wl_driver
+xwl1      vdd wlg0_b wl1 vdd 0 wl_driver
+xwl2      vdd wlg0_b wl2 vdd 0 wl_driver
+xwl3      vdd wlg0_b wl3 vdd 0 wl_driver
+xwl4      vdd wlg0_b wl4 vdd 0 wl_driver
+xwl5      vdd wlg0_b wl5 vdd 0 wl_driver
+xwl6      vdd wlg0_b wl6 vdd 0 wl_driver
+xwl7      vdd wlg0_b wl7 vdd 0 wl_driver
+xwl8      vdd wlg1_b wl8 vdd 0 wl_driver
+xwl9      vdd wlg1_b wl9 vdd 0 wl_driver
+xwl10     vdd wlg1_b wl10 vdd 0 wl_driver
+xwl11     vdd wlg1_b wl11 vdd 0 wl_driver
+xwl12     vdd wlg1_b wl12 vdd 0 wl_driver
+xwl13     vdd wlg1_b wl13 vdd 0 wl_driver
+xwl14     vdd wlg1_b wl14 vdd 0 wl_driver
+xwl15     vdd wlg1_b wl15 vdd 0 wl_driver
 
 * row 0 with its 16 cells and the reference cell on precharged bitlines
 xc0_0     vdd vdd wl0 q0_0  qb0_0  vdd 0 bitcell
@@ -108,7 +108,8 @@ xpch_pre  vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=54.0 l=0.15 ad=15.66 as=15
 * wiring estimates, as in the core
 cw_ck     ck    0 12f
 cw_ckb    ckb   0 12f
-cw_wlg_b  wlg_b 0 8f
+cw_wlg0_b wlg0_b 0 4f
+cw_wlg1_b wlg1_b 0 4f
 cw_wl_en  wl_en 0 2f
 cw_wl_en_d wl_en_d 0 2f
 cw_wsel0  wsel0 0 5f

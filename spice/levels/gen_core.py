@@ -17,7 +17,8 @@ ROWS, BITS = 16, 8
 # share of pch_b, rbl, rwl, cut_b and sae in their extracted netlists,
 # so only the runs between cells are left here.
 WIRE = {
-    "ck": 12, "ckb": 12, "pch_b": 1, "sae": 4.4, "cut_b": 5, "wlg_b": 8,
+    "ck": 12, "ckb": 12, "pch_b": 1, "sae": 4.4, "cut_b": 5,
+    "wlg0_b": 4, "wlg1_b": 4,
     "rwl": 4.8, "rbl": 2, "a0q": 5, "a0qb": 5, "wsel0": 5, "wsel1": 5,
     "wen_data": 5, "wl_en": 2, "wl_en_d": 2,
     "rsel0_b": 5, "rsel1_b": 5, "rsel_ref_b": 2,
@@ -54,13 +55,13 @@ def registers(data=True):
 def timing_path():
     """Timing control, sense-enable copy, row decoder and the 17 word-line drivers."""
     lines = [
-        "xtiming   clk weq ref_weq a0q wl_en_d cut_b ck ckb pch_b wl_en rwl_enb wlg_b wr",
-        "+         wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl",
+        "xtiming   clk weq ref_weq a0q a4q a4qb wl_en_d cut_b ck ckb pch_b wl_en rwl_enb",
+        "+         wlg0_b wlg1_b wr wen_data wen_ref wsel0 wsel1 wsel_ref vdd vss timing_ctl",
         "xsae_copy wl_en wl_en_d vdd vss sae_copy",
         "xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb "
         + " ".join(f"rowb{r}" for r in range(ROWS)) + " vdd vss row_decoder",
     ]
-    lines += [f"xwl{r:<6} rowb{r} wlg_b wl{r} vdd vss wl_driver" for r in range(ROWS)]
+    lines += [f"xwl{r:<6} rowb{r} wlg{r // (ROWS // 2)}_b wl{r} vdd vss wl_driver" for r in range(ROWS)]
     lines.append("xrwl      wr rwl_enb rwl vdd vss wl_driver")
     return lines
 
