@@ -321,7 +321,7 @@ cw_d7qb      d7qb      0 2.0f
 .save v(half) v(clk) v(ck) v(pch_b) v(wl_en) v(wl_en_d) v(wlg0_b) v(wlg1_b) v(wen_data) v(wsel0) v(wsel1)
 .save v(wl0) v(wl1) v(bl0) v(blb0) v(bl1) v(blb1) v(cut_b) v(wlf) v(rbl)
 .save v(xslice0.xwd.tail) v(a0q) v(a0qb) v(weq) v(rwl)
-.save v(ck_d) v(ck_c) v(c0q) v(c0qb) v(xreplica.en4) v(sae)
+.save v(ck_d) v(ck_c) v(c0q) v(c0qb) v(sae)
 .save v(xslice0.wbl) v(xslice0.wblb) v(xslice0.sbl) v(xslice0.sblb) v(d0q) v(d0qb)
 .save v(q_r0c0) v(qb_r0c0) v(q_r0c1) v(qb_r0c1) v(q_r1c0) v(qb_r1c0) v(q_r1c1) v(qb_r1c1)
 
@@ -384,7 +384,7 @@ end
 
 * The gated din clock must bring d0 to the write driver before wen_data
 * rises, and the gated code clock must bring the code step to the replica
-* select en4 before the replica word line rises.
+* cell gate (c0q) before the replica word line rises.
 let dset1 = -1
 let dset2 = -1
 let wen1  = -1
@@ -395,7 +395,7 @@ meas tran dset1 when v(d0q)=vh rise=1 td=15n
 meas tran wen1  when v(wen_data)=vh rise=1 td=15n
 meas tran dset2 when v(d0q)=vh fall=1 td=25n
 meas tran wen2  when v(wen_data)=vh rise=1 td=25n
-meas tran sel   when v(xreplica.en4)=vh rise=1 td=55n
+meas tran sel   when v(c0q)=vh rise=1 td=55n
 meas tran rrise when v(rwl)=vh rise=1 td=55n
 if dset1 > 0 and dset2 > 0 and wen1 > 0 and wen2 > 0 and sel > 0 and rrise > 0
   let din_lead_ns = 1e9*(wen1 - dset1)
