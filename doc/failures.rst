@@ -394,6 +394,31 @@ cell is said to be extracted.
    30 and 26 mV from the in-column threshold of 111 mV. Each step then
    divides the split by 1.5 to 2.4 at the crossing of every corner.
 
+3.20 Word-line enable swinging for all sixteen drivers
+   With one supply per block group at tt and code 2 the timing and clock
+   group drew 1.244 pJ against its budget of 1.1 pJ in that run. The single wlg_b enable
+   carried the enable inputs of all sixteen drivers and swung about 83 fF
+   every read, and wl_en carried its 15.5 um middle input. The enable is now
+   split by a4 into two NAND3 gates of exactly half the size, one for rows
+   0 to 7 and one for rows 8 to 15. Their middle inputs come from two NOR
+   gates on wlnb and a4_q, one stage from wlnb like wl_en, so only the
+   selected half swings (42 fF and 13 fF on its NOR output). The wl_en
+   inverter shrank to its lighter load. The same run then gave 1.090 pJ for
+   the timing group, 0.971 for the SAE group, 0.447 for the word lines and
+   4.60 pJ in all, against 4.76 before. Because the halves are exact halves,
+   sae_copy still matches one of them. In the sae_delay bench the word line
+   fell 167.6 ps after cut_b and 52.9 ps after SAE at tt, as before the
+   split, and 73.9 ps after SAE at ss_cold. The column bench at tt
+   calibrated to code 2 and read correctly.
+
+3.21 Write bench still probing the replica enables
+   The write bench measured the code step on xreplica.en4, a node of the
+   replica map with enable gates that section 3.19 removed, so at ss_cold it
+   stopped with no such vector. The replica cells now take the code
+   register outputs on their gates, so the bench measures c0q, the bit that
+   the step from code 6 to 7 raises. The code step then led the replica
+   word line by 0.82 ns and din led the write enable by 0.87 ns at ss_cold.
+
 4 Layout
 ========
 
