@@ -409,7 +409,13 @@ cell is said to be extracted.
    sae_copy still matches one of them. In the sae_delay bench the word line
    fell 167.6 ps after cut_b and 52.9 ps after SAE at tt, as before the
    split, and 73.9 ps after SAE at ss_cold. The column bench at tt
-   calibrated to code 2 and read correctly.
+   calibrated to code 2 and read correctly. In the model's front-end deck at
+   tt the data word line rose 204.9 ps after the replica word line, against
+   203.7 ps before the split (204.8 ps at half the time step). There en0 led
+   wl_en_d by 192 ps, the unselected en1 stayed below 16 mV and its wlg_b
+   above 1.75 V. The replica deck's cut times moved by at most 2.8 ps at
+   every code. The lag of section 3.18 was not remeasured at the other
+   corners in the column.
 
 3.21 Write bench still probing the replica enables
    The write bench measured the code step on xreplica.en4, a node of the
