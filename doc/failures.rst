@@ -414,6 +414,37 @@ cell is said to be extracted.
    5 and 6 cells) and fs_cold (3.0 times between 6 and 7 cells), because
    the word line's pulse near the threshold is as short as its own edges.
 
+3.21 Word-line enable swinging for all sixteen drivers
+   With one supply per block group at tt and code 2 the timing and clock
+   group drew 1.244 pJ against its budget of 1.1 pJ in that run. The single wlg_b enable
+   carried the enable inputs of all sixteen drivers and swung about 83 fF
+   every read, and wl_en carried its 15.5 um middle input. The enable is now
+   split by a4 into two NAND3 gates of exactly half the size, one for rows
+   0 to 7 and one for rows 8 to 15. Their middle inputs come from two NOR
+   gates on wlnb and a4_q, one stage from wlnb like wl_en, so only the
+   selected half swings (42 fF and 13 fF on its NOR output). The wl_en
+   inverter shrank to its lighter load. The same run then gave 1.090 pJ for
+   the timing group, 0.971 for the SAE group, 0.447 for the word lines and
+   4.60 pJ in all, against 4.76 before. Because the halves are exact halves,
+   sae_copy still matches one of them. In the sae_delay bench the word line
+   fell 167.6 ps after cut_b and 52.9 ps after SAE at tt, as before the
+   split, and 73.9 ps after SAE at ss_cold. The column bench at tt
+   calibrated to code 2 and read correctly. In the model's front-end deck at
+   tt the data word line rose 204.9 ps after the replica word line, against
+   203.7 ps before the split (204.8 ps at half the time step). There en0 led
+   wl_en_d by 192 ps, the unselected en1 stayed below 16 mV and its wlg_b
+   above 1.75 V. The replica deck's cut times moved by at most 2.8 ps at
+   every code. The lag of section 3.18 was not remeasured at the other
+   corners in the column.
+
+3.22 Write bench still probing the replica enables
+   The write bench measured the code step on xreplica.en4, a node of the
+   replica map with enable gates that section 3.19 removed, so at ss_cold it
+   stopped with no such vector. The replica cells now take the code
+   register outputs on their gates, so the bench measures c0q, the bit that
+   the step from code 6 to 7 raises. The code step then led the replica
+   word line by 0.82 ns and din led the write enable by 0.87 ns at ss_cold.
+
 4 Layout
 ========
 
