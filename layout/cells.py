@@ -685,8 +685,8 @@ IMPLANT_CLEAR = 0.15          # implant edge to the nearest diffusion
 SENSE_SIZE = {
     "input":     (2.00, 0.50, 2),   # xin_a, xin_b
     "dummy":     (0.50, 0.30, 1),   # xdm_a, xdm_b
-    "latch_n":   (2.50, 0.30, 2),   # xln_a, xln_b
-    "latch_p":   (1.00, 0.18, 2),   # xlp_a, xlp_b
+    "latch_n":   (1.70, 0.30, 2),   # xln_a, xln_b
+    "latch_p":   (0.84, 0.18, 2),   # xlp_a, xlp_b
     "precharge": (0.42, 0.15, 1),   # xpc_a, xpc_b, xpc_da, xpc_db
     "tail_on":   (2.00, 0.15, 2),   # xon
     "tail_en":   (2.00, 0.15, 2),   # xen

@@ -8,19 +8,18 @@
 .subckt sense_amp sbl sblb sae out outb vdd vss
 
 * Charge a read at tt, vdd 1.8 V, hand count before extraction
-*   falling latch node   12 fF   latch gates 7.8, output gates 1.1, drains 1.3, wire 2   39 fJ
-*   other latch node     12 fF   dips about 0.4 V before it recovers                     9 fJ
-*   da and db            2 x 2 fF  both fall to vss                                     13 fJ
-*   tail and mid         3.5 fF  about 1.1 V, from vdd less a threshold                  7 fJ
-*   rising output        3 fF    drains, dout_latch input, wire                          10 fJ
-* about 80 fJ, and the drawn wiring adds to it; sae's own gates are counted
-* with the sense-enable driver.
+*   falling latch node   9.5 fF  latch gates 5.6, output gates 1.1, drains 0.8, wire 2   31 fJ
+*   other latch node     9.5 fF  dips about 0.4 V before it recovers                      7 fJ
+*   da and db            2 x 1.8 fF  both fall to vss                                    12 fJ
+*   tail and mid         3.5 fF  about 1.1 V, from vdd less a threshold                   7 fJ
+*   rising output        3 fF    drains, dout_latch input, wire                           10 fJ
+* about 67 fJ (80 fJ with the 2.5 um latch NMOS and 1.0 um latch PMOS), and
+* the drawn wiring adds to it. sae's own gates are counted with the
+* sense-enable driver.
 
 * input pair
 * 1.0 um^2 a device keeps the pair's own share of the offset near 6 mV.
-* With the latch below, the drawn cell gives 11.7 mV of sigma over 30
-* samples at tt with the mux closing at sae (limit 15). Each device is
-* drawn as two 1.0 um fingers.
+* Each device is drawn as two 1.0 um fingers.
 xin_a  da   sbl   tail vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.580  as=0.580  pd=4.58 ps=4.58
 xin_b  db   sblb  tail vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.580  as=0.580  pd=4.58 ps=4.58
 
@@ -36,11 +35,13 @@ xdm_b  vss  sblb  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.3  ad=0.145  as=0.
 * The N pair's mismatch reaches the input almost undivided (0.9 of a gate
 * offset), because the input pair has little time to build a split on da
 * and db before the latch turns on. Its area is sized for the offset for
-* that reason. The P pair's share is below 0.03 and stays small.
-xln_a  a    ab    da   vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.3  ad=0.725  as=0.725  pd=5.58 ps=5.58
-xln_b  ab   a     db   vss sky130_fd_pr__nfet_01v8 w=2.5  l=0.3  ad=0.725  as=0.725  pd=5.58 ps=5.58
-xlp_a  a    ab    vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.18 ad=0.290  as=0.290  pd=2.58 ps=2.58
-xlp_b  ab   a     vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.18 ad=0.290  as=0.290  pd=2.58 ps=2.58
+* that reason. 0.51 um^2 a device puts the amplifier's sigma near 14 mV
+* (limit 15), against 11.75 mV at 0.75 um^2. The P pair's share is below
+* 0.03, so it is at two minimum fingers.
+xln_a  a    ab    da   vss sky130_fd_pr__nfet_01v8 w=1.7  l=0.3  ad=0.493  as=0.493  pd=3.98 ps=3.98
+xln_b  ab   a     db   vss sky130_fd_pr__nfet_01v8 w=1.7  l=0.3  ad=0.493  as=0.493  pd=3.98 ps=3.98
+xlp_a  a    ab    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlp_b  ab   a     vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * precharge of latch and internal nodes
 * minimum size, to keep the load on sae small
