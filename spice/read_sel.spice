@@ -6,26 +6,24 @@
 
 * sae inverter
 * Only the fall of sae_b is timed, so the pull-up stays at minimum. Gate
-* load on sae is 1.7 um of N and 0.42 um of P, about 2.5 fF.
-xinv_n  sae_b sae   vss  vss sky130_fd_pr__nfet_01v8 w=1.7  l=0.15 ad=0.493  as=0.493  pd=3.98 ps=3.98
+* load on sae is 2.0 um of N and 0.42 um of P, about 4 fF.
+xinv_n  sae_b sae   vss  vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.580  as=0.580  pd=4.58 ps=4.58
 xinv_p  sae_b sae   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Charge a read at tt, vdd 1.8 V, at 1.2 fF per um of gate and 0.7 fF per
-* um of drain
-*   sae_b     18 fF   gates 2 x (4.0 + 1.0) + 1.26 um 13.5, drains 1.5, wire 3.4   60 fJ
-*   rsel0_b   36 fF   16 pass gates, drains 4.1, wire (see col_mux)                118 fJ
-*   rsel_ref   7 fF   2 pass gates, drains, wire                                    23 fJ
-* about 0.20 pJ, against 0.21 pJ with 5.0 um pull-ups and a 2.0 um inverter.
+* Charge a read at tt, vdd 1.8 V
+*   sae_b     21 fF   two 5.0 + 1.0 um gates, reference gate, drains   0.07 pJ
+*   rsel0_b   37 fF   16 pass gates, drains, wire (see col_mux)        0.12 pJ
+*   rsel_ref  7 fF    2 pass gates, drains, wire                       0.02 pJ
 * Only the selected column's line toggles, the other stays high.
 
 * column 0 select, a0q or sae
-xs0_ps  rsel0_b sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.160  as=1.160  pd=8.58  ps=8.58
+xs0_ps  rsel0_b sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.450  as=1.450  pd=10.58 ps=10.58
 xs0_pa  rsel0_b a0qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26 ps=2.26
 xs0_na  rsel0_b a0qb  s0m vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.290  as=0.145  pd=2.58 ps=1.29
 xs0_ns  s0m     sae_b vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.290  pd=1.29 ps=2.58
 
 * column 1 select, a0qb or sae
-xs1_ps  rsel1_b sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.160  as=1.160  pd=8.58  ps=8.58
+xs1_ps  rsel1_b sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.450  as=1.450  pd=10.58 ps=10.58
 xs1_pa  rsel1_b a0q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244  as=0.244  pd=2.26 ps=2.26
 xs1_na  rsel1_b a0q   s1m vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.290  as=0.145  pd=2.58 ps=1.29
 xs1_ns  s1m     sae_b vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.145  as=0.290  pd=1.29 ps=2.58

@@ -43,8 +43,8 @@ xcu_p  cut_b  trip   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=
 *   cut_b  enable NAND inputs 21 um, wlf stage, drains, wire         38 fF
 *   wlf    drains, predriver gates 4.5 um, wire                       9 fF
 *   sae_b  predriver drains, driver gates 15 um                      20 fF
-*   sae    as below                                                   74 fF
-* 156 fF, 0.51 pJ. With the replica bitline (33 fF) and the copy (about
+*   sae    as below                                                   75 fF
+* 157 fF, 0.51 pJ. With the replica bitline (33 fF) and the copy (about
 * 25 fF) the group comes to about 0.70 pJ, against about 0.95 pJ when cut_b
 * carried a 2 um P in each of the seventeen drivers and wlf their footer.
 
@@ -59,9 +59,9 @@ xpd_p  sae_b  wlf    vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=
 * driver
 * SAE load, gate by gate: 8 sense_amp at 5.6 fF each (tail 2.0 um N, four
 * 0.42 um precharge P), 1 margin_sa at 6.4 fF (tail 2.5 um N), the read_sel
-* inverter at 3.2 fF (1.7 um N, 0.42 um P), 1.4 fF of wiring inside each
+* inverter at 3.7 fF (2.0 um N, 0.42 um P), 1.4 fF of wiring inside each
 * drawn sense_amp, 4.4 fF of run between cells, 1.6 fF inside this cell and
-* 2.4 fF of this driver's own drain, about 74 fF in all.
+* 2.4 fF of this driver's own drain, about 75 fF in all.
 xen_n  sae    sae_b  vss vss sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xen_p  sae    sae_b  vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=1.74   as=3.48   pd=12.29 ps=24.58
 
