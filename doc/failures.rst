@@ -394,6 +394,40 @@ cell is said to be extracted.
    30 and 26 mV from the in-column threshold of 111 mV. Each step then
    divides the split by 1.5 to 2.4 at the crossing of every corner.
 
+3.20 Latch shrink left the offset sigma near 12 mV
+   The data amplifier's latch NMOS shrank from 2.5 to 1.7 um (0.75 to
+   0.51 um^2) and its latch PMOS from 1.0 to 0.84 um, which by area alone
+   should have raised the offset sigma from 11.75 to about 13.6 mV. The
+   offset bench at tt, drawn and extracted, gave 12.09 mV over 29 of 30
+   samples, and sample 23 found no decision change across the trim range,
+   so its offset lies outside the window. That run still had the read
+   select pull-ups at 4.0 um (section 3.21). The run with one supply per
+   block group at tt gave amplifiers 0.857 pJ against 0.958 pJ, with
+   bitlines at 0.568 pJ and 4.66 pJ in all against 4.76. Whether the
+   outlying sample comes from the smaller latch is not traced, and the
+   offset bench was not rerun with the final read select.
+
+3.21 Read select pull-ups set by the close time
+   Trimming the two select pull-ups of read_sel from 5.0 to 4.0 um and its
+   sae inverter NMOS from 2.0 to 1.7 um saves about 20 fJ a read by count,
+   because most of the select line's 37 fF is the pass gates and wire of
+   col_mux. In the column bench at tt rsel0_b then crossed 70% of vdd
+   112.4 ps after SAE, against 99.8 ps with 5.0 um. The pull-ups and the
+   inverter stay at their earlier sizes.
+
+3.22 Column calibration moved to code 3 at tt
+   With the smaller latch the column bench at tt calibrated to code 3 with
+   a data split of 53.7 mV and a reference split of 36.7 mV, against code 2
+   with 112.2 and 80.2 mV on the tree before it. The margin amplifier
+   passed the code 4 trial at 18.5 mV of reference split, where the earlier
+   tree failed it at 16.6 mV, so its in-column threshold at tt now lies
+   near 17 to 19 mV instead of 80 to 110 mV (see section 3.15). The two
+   runs also differ before calibration, where the earlier tree fired SAE in
+   the reset cycles and this one opened wl0 without firing it. The margin
+   amplifier was not changed, and the cause is not traced. The bitline
+   fall after SAE was 134 mV at code 3 against 206 mV at code 2 before
+   (limit 150).
+
 4 Layout
 ========
 
