@@ -8,7 +8,7 @@
 .include $ROOT/spice/levels/sram_core_groups.spice
 .include $ROOT/benches/energy_stimulus.spice
 
-.param code=4
+.param code=3
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * supplies

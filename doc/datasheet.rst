@@ -103,10 +103,14 @@ With ``we`` low at a rising edge, the precharge releases and ``wl_en`` rises
 once a dummy predecode path has settled. ``wl_en`` launches the replica word
 line RWL at once, and the data word line follows through ``sae_copy``, a
 quarter-scale copy of the word-line cut path. The code sets how many of the
-16 replica cells (1, 1, 1, 1, 2, 4, 8 or 16 for codes 0 to 7) discharge the
-replica bitline RBL. When RBL trips, ``sae_gen`` fires SAE to the eight data
-amplifiers and the margin amplifier, and ends both word lines through a
-short path of its own, so the bitline split stops growing at SAE. The
+replica cells discharge the replica bitline RBL: one cell is always on,
+and the code bits c0, c1 and c2 add 1, 2 and 4 cells, so codes 0 to 7 turn
+on 1 to 8 cells. Eight dummy cells keep the RBL and RWL loads equal at every
+code. When RBL trips, ``sae_gen`` ends both word lines through the drivers'
+shared enables and fires SAE to the eight data amplifiers and the margin
+amplifier two stages after the word lines fall, so the amplifiers compare a
+split that has stopped growing. The read mux closes about 100 ps after SAE,
+so the firing amplifiers do not pull the bitlines. The
 amplifiers are gate-input latches and compare the split present at the SAE
 edge. ``dout_latch`` takes each result and holds it until the next read.
 The output latch closes before the falling clock edge resets the amplifiers,

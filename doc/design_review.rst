@@ -340,3 +340,84 @@ below.
        code; the match holds between schematics only, because the drawn
        data amplifier's input wiring adds about 2 fF (6.6 fF extracted,
        listed)
+
+5 Review of the built macro
+===========================
+
+The built macro was read as a design from its clean-clone run, the
+forced-code sweep, the model's record of calibrated codes, the run with one
+supply per block group and the column waveforms at tt. A second reading, by
+hand calculation only, checked the revised energy budget and replica map.
+The table below gives each finding with the fix now in the design and the
+run that covers it. T3-4, T3-5 and RV3-5 concern the CI time and the
+README and are not yet addressed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T3-1
+     - The map of 1, 1, 1, 1, 2, 4, 8 and 16 cells split 3.9 to 26 times
+       between 4 and 8 cells, so every corner and sample calibrated to
+       code 4 with 450 to 650 mV of data split.
+     - serious
+     - Codes 0 to 7 turn on 1 to 8 cells, with 8 dummy cells for equal
+       loads. SAE fires two stages after the word-line fall, so the split
+       at SAE is the split the read developed. The calibrated code now
+       differs between corners (3 at tt, 2 at ff_hot).
+     - ``make column-codes`` (K5) prints the ratio between the last passing
+       and the first failing code, which misses 2.5 at ss_cold and fs_cold
+       (listed); ``make model-codes``; ``model_agreement`` in CI
+   * - T3-2
+     - The firing amplifier pulled both selected bitlines down through the
+       open read mux, 294 mV of swing at code 7 with no split.
+     - serious
+     - ``read_sel`` raises both read selects while SAE is high, so the mux
+       closes about 100 ps after SAE. The floating inputs still fall about
+       480 mV with the tail, and that charge returns when SAE falls.
+     - column bench figures ``sbl_fall_mv`` and ``sblb_fall_mv``, row
+       ``bitline_hold`` on the bitline's fall after SAE
+   * - T3-3
+     - Eight amplifiers at an in-column sigma of 11.3 mV swung 1.48 pJ a
+       read against a 0.2 pJ share.
+     - serious
+     - Amplifiers budgeted at 0.95 pJ. The input pair is 2.0/0.5 um, the
+       latch 1.7/0.3 um N and 0.84/0.18 um P, outputs and precharge at
+       minimum, with the charge counted beside the devices.
+     - ``make energy-groups`` (E3, amplifiers 0.87 pJ); ``sa_offset_sigma``
+   * - RV3-1
+     - A clock gate enabled only while ``cal`` is high blocks the edge that
+       loads the final code, so the core keeps the last trial's code.
+     - serious
+     - The code group's gate takes ``cal`` or ``cal`` registered on the
+       ungated clock, so it takes exactly one edge after ``cal`` falls. The
+       march reads the code from the core's register.
+     - the march's ``code`` at every corner; the logic bench case of the
+       core register after ``cal_done``
+   * - RV3-2
+     - A 65 fJ amplifier cannot reach a 13 mV sigma.
+     - moderate
+     - Amplifiers sized near 12 mV at about 0.11 pJ each.
+     - ``sa_offset_sigma`` in CI
+   * - RV3-3
+     - Trimming sizes alone ends near 4.6 pJ.
+     - serious
+     - The read mux closes at SAE, the word-line cut acts on the drivers'
+       shared enables (split in two halves by a4), and the din and code
+       registers are clocked only when they take a value. The read energy
+       is still above 4 pJ (listed).
+     - ``make energy-groups`` (E3); ``read_energy`` in CI
+   * - RV3-4
+     - With the crossing on the in-column threshold, the model and the
+       transistors choose different codes and ``model_agreement`` prints no
+       figure.
+     - serious
+     - The model takes the in-column threshold from a column read of the
+       margin amplifier and its lags from the column's splits near the
+       crossing.
+     - ``model_agreement`` and ``model_split`` in CI; ``make model-codes``

@@ -118,7 +118,7 @@ def read(path):
 # ----------------------------------------------------------------------------
 
 # Plausible design values at tt for tests, taken from the read budget and the
-# replica's 1, 2, 4, 8 and 16 cells; no simulation made them.
+# first replica map's 1, 2, 4, 8 and 16 cells; no simulation made them.
 NOMINAL = {
     "clock_q_ps": 350.0, "decode_ps": 330.0, "lead_ps": 130.0,
     "data_slope_mv_per_ps": 4.5, "data_lag_ps": 10.0,
