@@ -20,12 +20,14 @@ sa_offset: sense amplifier offset and margin threshold on a loaded column
 .param t_edge     = 100p
 
 * Row 0 reads a 0 onto bl and row 1 a 1 onto blb. For the offset, row 0
-* opens at a fixed time and trim moves row 1 across it. For the margin,
+* opens 100 ps before the cut and trim moves row 1 across it. With row 0
+* open for only 50 ps the range ended at +20 mV, inside 2 sigma of the
+* resized amplifier. For the margin,
 * one row opens alone, so a bitline slopes through the decision as in a
 * calibration read: row 1 below a trim of 0.5 and row 0 above it. A
 * threshold of the wrong sign is then measured instead of lost.
-.param t_open_a = {margin > 0.5 ? (trim > 0.5 ? t_sae + 30p - (2*trim - 1)*300p : 5n) : t_sae - 110p}
-.param t_open_b = {margin > 0.5 ? (trim < 0.5 ? t_sae + 30p - (1 - 2*trim)*300p : 5n) : t_sae - 210p + trim*200p}
+.param t_open_a = {margin > 0.5 ? (trim > 0.5 ? t_sae + 30p - (2*trim - 1)*300p : 5n) : t_sae - 160p}
+.param t_open_b = {margin > 0.5 ? (trim < 0.5 ? t_sae + 30p - (1 - 2*trim)*300p : 5n) : t_sae - 260p + trim*250p}
 
 * supplies
 vdd   vdd  0 {vdd}
