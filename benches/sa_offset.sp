@@ -20,14 +20,16 @@ sa_offset: sense amplifier offset and margin threshold on a loaded column
 .param t_edge     = 100p
 
 * Row 0 reads a 0 onto bl and row 1 a 1 onto blb. For the offset, row 0
-* opens 100 ps before the cut and trim moves row 1 across it. With row 0
-* open for only 50 ps the range ended at +20 mV, inside 2 sigma of the
-* resized amplifier. For the margin,
+* opens 50 ps before the cut and trim moves row 1 across it. Above a trim
+* of 0.5 row 0 also opens earlier, by up to 50 ps, because with row 0 at
+* 50 ps alone the range ended at +20 mV, inside 2 sigma of the resized
+* amplifier. Opening row 0 earlier over the whole range pulled both inputs
+* so low at the lower end that the latch no longer decided. For the margin,
 * one row opens alone, so a bitline slopes through the decision as in a
 * calibration read: row 1 below a trim of 0.5 and row 0 above it. A
 * threshold of the wrong sign is then measured instead of lost.
-.param t_open_a = {margin > 0.5 ? (trim > 0.5 ? t_sae + 30p - (2*trim - 1)*300p : 5n) : t_sae - 160p}
-.param t_open_b = {margin > 0.5 ? (trim < 0.5 ? t_sae + 30p - (1 - 2*trim)*300p : 5n) : t_sae - 260p + trim*250p}
+.param t_open_a = {margin > 0.5 ? (trim > 0.5 ? t_sae + 30p - (2*trim - 1)*300p : 5n) : t_sae - 110p - (trim > 0.5 ? (trim - 0.5)*100p : 0)}
+.param t_open_b = {margin > 0.5 ? (trim < 0.5 ? t_sae + 30p - (1 - 2*trim)*300p : 5n) : t_sae - 210p + trim*200p}
 
 * supplies
 vdd   vdd  0 {vdd}
