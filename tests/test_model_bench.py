@@ -171,3 +171,26 @@ def test_derive_fails_without_margin_points():
     del figures["margin_resolve_ps_3"]
     with pytest.raises(bench.BenchError):
         bench.derive(figures)
+
+
+# ----------------------------------------------------------------------------
+# Model that reads no word right
+# ----------------------------------------------------------------------------
+
+def test_missing_model_access_prints_split_and_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(bench.decks, "environment", lambda: (None, None, tmp_path))
+    monkeypatch.setattr(bench, "block_figures", lambda: {})
+    monkeypatch.setattr(bench, "derive", lambda figures: {})
+    monkeypatch.setattr(bench.model_params, "write", lambda *args: None)
+    monkeypatch.setattr(bench, "write_plan", lambda *args: None)
+    monkeypatch.setattr(bench, "compile_model", lambda folder: None)
+    monkeypatch.setattr(bench, "run_model", lambda *args: {
+        "cal_cycles": 7, "code": 6, "words_ok": 0, "split_mv": 0.0})
+    monkeypatch.setattr(bench, "short_read", lambda: {
+        "code": 3, "words_ok": 4, "access_ns": 1.4, "split_mv": 240.0})
+    assert bench.main([]) == 1
+    out = capsys.readouterr()
+    assert "split_mv = 0" in out.out
+    assert "access_ns = " not in out.out.replace("transistor_access_ns", "")
+    assert "access_error_pct" not in out.out
+    assert "printed no access time" in out.err

@@ -166,7 +166,9 @@ def run_model(binary, params_path, plan_path, log_path):
     Path(log_path).write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model run failed, see {log_path}")
-    return decks.parse(result.stdout, ["cal_cycles", "code", "words_ok", "access_ns", "split_mv"])
+    # A model that reads no word right prints no access time; its split and
+    # code still say why.
+    return decks.parse(result.stdout, ["cal_cycles", "code", "words_ok", "split_mv"])
 
 
 # ----------------------------------------------------------------------------
@@ -223,7 +225,8 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"access_ns = {model['access_ns']:.6g}")
+    if "access_ns" in model:
+        print(f"access_ns = {model['access_ns']:.6g}")
     print(f"transistor_access_ns = {transistors['access_ns']:.6g}")
     print(f"split_mv = {model['split_mv']:.6g}")
     print(f"transistor_split_mv = {transistors['split_mv']:.6g}")
@@ -234,6 +237,10 @@ def main(argv=None):
 
     # The access times are compared at one code only, so a disagreement
     # leaves no figure to judge.
+    if "access_ns" not in model:
+        print(f"model: the model read {model['words_ok']:.0f} words right and printed no access "
+              f"time; access times not compared", file=sys.stderr)
+        return 1
     if model["code"] != transistors["code"]:
         print(f"model: model calibrated to code {model['code']:.0f}, transistors to "
               f"{transistors['code']:.0f}; access times not compared", file=sys.stderr)
