@@ -16,7 +16,7 @@ vdd     = 1.80
 temp    = 27
 
 [library]
-cells     = ["bitcell", "precharge", "col_mux", "write_driver", "dout_latch", "margin_sa"]
+cells     = ["bitcell", "precharge", "col_mux", "read_sel", "write_driver", "dout_latch", "margin_sa"]
 schematic = "spice/{cell}.spice"
 
 [[cell]]
