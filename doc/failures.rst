@@ -479,6 +479,17 @@ cell is said to be extracted.
    fall after SAE was 134 mV at code 3 against 206 mV at code 2 before
    (limit 150).
 
+3.26 Offset search window too narrow for the smaller latch
+   With the latch NMOS at 1.7 um the offset sigma at tt is about 12 mV, and
+   one of 30 samples lay above the +20 mV that the trim range reached, so
+   the search printed no figure for it. Row 0 was open for only 50 ps
+   before the cut. Opening it 50 ps earlier over the whole range pulled
+   both inputs so low at the lower end that two samples no longer decided.
+   Row 0 now opens up to 50 ps earlier only above the middle of the range,
+   so the range runs from about -710 to +650 mV and all 30 samples at tt
+   give a figure (sigma 11.6 mV, run O1). A 600 mV planted skew now lies
+   inside the range, so its test is kept as a listed miss beside a 1 V case.
+
 4 Layout
 ========
 
