@@ -392,8 +392,9 @@ tolerance, so only their size is meaningful.
      - 1.43
      - 0.204
 
-The read energy at tt splits by block group as below (E2, one supply per
-group, extracted cells).
+The read energy at tt splits by block group as below (E3, one supply per
+group at the tt calibration's code 3, extracted cells). The budgets are the
+plan's, which add up to 3.9 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -403,29 +404,26 @@ group, extracted cells).
      - energy (pJ)
      - budget (pJ)
    * - sense amplifiers
-     - 1.48
-     - 0.2
+     - 0.87
+     - 0.95
    * - timing and clock tree
-     - 1.36
-     - 1.1
+     - 1.09
+     - 0.95
    * - SAE chain with replica column and copy
-     - 1.06
-     - 0.7
-   * - bitlines and precharge
-     - 0.65
-     - 0.5
+     - 1.03
+     - 0.70
+   * - bitlines, precharge and read select
+     - 0.44
+     - 0.25
    * - output latches and pins
      - 0.51
-     - 0.5
+     - 0.50
    * - word lines and decode
-     - 0.42
-     - 0.4
+     - 0.43
+     - 0.40
    * - input registers
+     - 0.06
      - 0.15
-     - 0.2
-   * - total
-     - 5.62
-     - 3.6
 
 The read butterfly of the bitcell at the five corners, with the largest
 square of the smaller lobe, is shown below (V1, schematic, nominal devices).
