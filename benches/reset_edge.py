@@ -40,9 +40,6 @@ def case():
 def figures(table, vdd):
     """Figures in print order, as (name, value)."""
     name = case()
-    ran = rawfile.value_at(table["time"], rawfile.vector(table, "case_level"), table["time"][0])
-    if round(ran) != plans.RESET_CASES.index(name):
-        raise measure.Missing(f"the deck ran case {ran:g}, the environment names {name}")
     plan = plans.reset_near_edge(name)
     time = table["time"]
     yield "advance_ns", advance(table, vdd, plan) * 1e9

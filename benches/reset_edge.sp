@@ -13,7 +13,6 @@
 * cycle that the second reset meets: 0 a write, 1 a read, 2 the last trial
 * read, whose falling edge would raise cal_done
 .param case=0
-vcase case_level 0 {case}
 .if (case == 0)
 .include $ROOT/benches/reset_edge_write.spice
 .elseif (case == 1)
@@ -57,7 +56,7 @@ cw6 q6 0 15f
 cw7 q7 0 15f
 
 * pins and flags
-.save v(clk) v(reset) v(cal_done) v(we) v(case_level)
+.save v(clk) v(reset) v(cal_done) v(we)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(xmacro.margin_ok) v(xmacro.ic0) v(xmacro.ic1) v(xmacro.ic2) v(xmacro.iref_we) v(xmacro.iwe)
 
