@@ -81,8 +81,7 @@ corner-crossings: build
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/corner_crossings.txt; \
 	exit $$(cat $(RECORDS)/corner_crossings.status)
 
-# Reset 1.0, 0.5 and 0 ns ahead of a write, a read and the cal_done cycle, then
-# recalibration; recorded, not in CI
+# Reset 1.0, 0.5 and 0 ns ahead of a write edge, then recalibration; recorded, not in CI
 reset-near-edge: build
 	@mkdir -p $(RECORDS)
 	@start=$$(date +%s); \

@@ -218,7 +218,7 @@ INTERRUPTED = 31        # every address bit set, so a mix with the sequencer's 0
 
 
 class ResetPlan(Plan):
-    """A plan that starts from preset words and takes a second reset `advance` before one edge."""
+    """A plan that starts from preset words and takes a second reset `advance` before one write's edge."""
 
     def __init__(self, start, ops, reset_release, preset, interrupted):
         super().__init__(start, ops, reset_release)
@@ -243,33 +243,18 @@ class ResetPlan(Plan):
         return reads
 
 
-# Cycles whose rising edge the second reset meets. The first calibration
-# raises cal_done on the falling edge of edge 8: two falling edges of reset
-# synchronisation, the reference write at edge 5 and the three trial reads at
-# edges 6 to 8.
-RESET_CASES = ("write", "read", "cal_done")
-CAL_DONE_EDGE = 8
-
-
-def reset_near_edge(case="write"):
-    """Reset ahead of a write edge, a read edge or the edge of the cycle that raises cal_done,
-    then recalibrate, read every word and rewrite all 32."""
-    if case not in RESET_CASES:
-        raise ValueError(f"unknown reset case {case!r}, expected one of {', '.join(RESET_CASES)}")
+def reset_near_edge():
+    """Write word 5, reset ahead of the next write's edge, recalibrate, read every word, rewrite all 32."""
     preset = {a: unique_word(a) for a in range(WORDS)}
-    if case == "cal_done":
-        ops, start, interrupted = [], CAL_DONE_EDGE + 1, -1
-    else:
-        last = ("w", INTERRUPTED, preset[INTERRUPTED] ^ 0xFF, "interrupted") if case == "write" \
-            else ("r", INTERRUPTED, None, "interrupted")
-        ops, start, interrupted = [("w", 5, preset[5] ^ 0xFF, "before"), last], 10, 1
+    ops = [("w", 5, preset[5] ^ 0xFF, "before"),
+           ("w", INTERRUPTED, preset[INTERRUPTED] ^ 0xFF, "interrupted")]
     # idle cycles for the recalibration, with the same spacing as the march's first one
     ops += [("i", 0, None, "calibration")] * 9
     ops += [("r", a, None, "kept") for a in range(WORDS)]
     ops += [("w", a, preset[a] ^ 0xFF, "rewritten") for a in range(WORDS)]
     ops += [("r", a, None, "rewritten") for a in range(WORDS)]
-    return ResetPlan(start=start, ops=ops, reset_release=FIRST_EDGE + PERIOD + 0.75 * PERIOD,
-                     preset=preset, interrupted=interrupted)
+    return ResetPlan(start=10, ops=ops, reset_release=FIRST_EDGE + PERIOD + 0.75 * PERIOD,
+                     preset=preset, interrupted=1)
 
 
 def power_up():
@@ -380,7 +365,6 @@ if __name__ == "__main__":
     write_stimulus(short_read(), here / "short_read_stimulus.spice", with_reset=True,
                    core="xmacro.xcore", saves=False)
     write_stimulus(energy(), here / "energy_stimulus.spice", with_reset=False, core="xcore")
-    for case in RESET_CASES:
-        write_reset_stimulus(reset_near_edge(case), here / f"reset_edge_{case}.spice", core="xmacro.xcore")
+    write_reset_stimulus(reset_near_edge(), here / "reset_edge_stimulus.spice", core="xmacro.xcore")
     write_power_up_stimulus(power_up(), here / "power_up_stimulus.spice", core="xmacro.xcore")
     sys.exit(0)

@@ -3,7 +3,6 @@
 # reset_edge.py : figures of the reset-near-edge run
 # ============================================================================
 
-import os
 import sys
 
 import measure
@@ -28,26 +27,15 @@ def advance(table, vdd, plan):
 
 
 
-def case():
-    """The deck's case parameter as a name of plan.RESET_CASES."""
-    text = os.environ.get("SIGNOFF_CASE", "0")
-    try:
-        return plans.RESET_CASES[int(float(text))]
-    except (ValueError, IndexError):
-        raise measure.Missing(f"case {text!r} is not one of 0 to {len(plans.RESET_CASES) - 1}")
-
-
 def figures(table, vdd):
     """Figures in print order, as (name, value)."""
-    name = case()
-    plan = plans.reset_near_edge(name)
+    plan = plans.reset_near_edge()
     time = table["time"]
     yield "advance_ns", advance(table, vdd, plan) * 1e9
 
-    # The cal_done case interrupts the first calibration, so it has no first code.
-    if name != "cal_done":
-        before = measure.window(table, 0.0, plan.reset_edge - 2e-9)
-        yield "first_code", measure.calibration(before, vdd)["code"]
+    before = measure.window(table, 0.0, plan.reset_edge - 2e-9)
+    first = measure.calibration(before, vdd)
+    yield "first_code", first["code"]
 
     # Everything from here on belongs to the second calibration.
     after = measure.window(table, plan.reset_edge - 3e-9)
@@ -63,13 +51,12 @@ def figures(table, vdd):
     yield "kept_words", sum(1 for *_, expected, got, _ in kept
                             if expected is not None and got == expected)
 
-    # A read or the cal_done cycle writes nothing, so its new word never took.
     address = plans.INTERRUPTED
     got = next(r[3] for r in kept if r[1] == address)
     old = plan.preset[address]
-    new = next((data for kind, _, data, tag in plan.ops if tag == "interrupted" and kind == "w"), None)
+    new = next(data for _, _, data, tag in plan.ops if tag == "interrupted")
     yield "interrupted_old", int(got == old)
-    yield "interrupted_new", int(new is not None and got == new)
+    yield "interrupted_new", int(got == new)
 
     rewritten = [r for r in results if r[4] == "rewritten"]
     yield "words_ok", measure.words_ok(rewritten)

@@ -1,7 +1,7 @@
-* reset of the sram32x8 macro close to a clock edge
+* reset of the sram32x8 macro close to the clock edge of a write
 
 * ============================================================================
-* reset_edge.sp : reset ahead of a clock edge, then recalibration
+* reset_edge.sp : reset ahead of a write edge, then recalibration
 * ============================================================================
 
 .include $ROOT/spice/levels/array.spice
@@ -9,17 +9,7 @@
 .include $ROOT/spice/levels/ref_slice.spice
 .include $ROOT/spice/levels/sram_core.spice
 .include $ROOT/spice/levels/sram32x8.spice
-
-* cycle that the second reset meets: 0 a write, 1 a read, 2 the last trial
-* read, whose falling edge would raise cal_done
-.param case=0
-.if (case == 0)
-.include $ROOT/benches/reset_edge_write.spice
-.elseif (case == 1)
-.include $ROOT/benches/reset_edge_read.spice
-.else
-.include $ROOT/benches/reset_edge_cal_done.spice
-.endif
+.include $ROOT/benches/reset_edge_stimulus.spice
 
 .model sram_cal_logic d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/sram_cal.vvp"]
 

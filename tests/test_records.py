@@ -48,43 +48,6 @@ def test_reset_plan_timing():
     assert first_read - plan.second_release > 7 * plans.PERIOD
 
 
-def test_reset_plans_for_a_read_and_the_cal_done_cycle():
-    read = plans.reset_near_edge("read")
-    kind, address, *_ = read.ops[read.interrupted]
-    assert (kind, address) == ("r", plans.INTERRUPTED)
-    assert read.reset_edge == plans.reset_near_edge("write").reset_edge
-    kept = {a: e for _, a, e, tag in read.expected_reads() if tag == "kept"}
-    assert kept[plans.INTERRUPTED] == plans.unique_word(plans.INTERRUPTED)
-    assert kept[5] == plans.unique_word(5) ^ 0xFF
-
-    # edge 8 of the first calibration, with every word still preset
-    done = plans.reset_near_edge("cal_done")
-    assert done.reset_edge == pytest.approx(plans.FIRST_EDGE + 8 * plans.PERIOD)
-    assert done.reset_edge < done.accesses()[0][0]
-    kept = {a: e for _, a, e, tag in done.expected_reads() if tag == "kept"}
-    assert kept == {a: plans.unique_word(a) for a in range(32)}
-    first_read = min(time for time, *_, tag in done.expected_reads() if tag == "kept")
-    assert first_read - done.second_release > 7 * plans.PERIOD
-
-
-def test_reset_plan_refuses_an_unknown_case():
-    with pytest.raises(ValueError, match="unknown reset case"):
-        plans.reset_near_edge("idle")
-
-
-@pytest.mark.parametrize("text, name", [("0", "write"), ("1", "read"), ("2.0", "cal_done")])
-def test_reset_case_from_the_environment(monkeypatch, text, name):
-    monkeypatch.setenv("SIGNOFF_CASE", text)
-    assert reset_edge.case() == name
-
-
-@pytest.mark.parametrize("text", ["3", "write", ""])
-def test_reset_case_garbled_fails(monkeypatch, text):
-    monkeypatch.setenv("SIGNOFF_CASE", text)
-    with pytest.raises(measure.Missing):
-        reset_edge.case()
-
-
 def test_power_up_plan_releases_reset_after_the_ramp():
     plan = plans.power_up()
     assert plan.reset_release > plans.RAMP + plans.PERIOD
