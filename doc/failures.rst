@@ -490,6 +490,17 @@ cell is said to be extracted.
    give a figure (sigma 11.6 mV, run O1). A 600 mV planted skew now lies
    inside the range, so its test is kept as a listed miss beside a 1 V case.
 
+3.27 Reset cases chosen by .if in the reset-edge deck
+   The reset-near-edge run was extended to a read edge and to the edge of
+   the cycle that raises cal_done, with one stimulus file for each and a
+   deck that picked one with .if on a case parameter. signoff refused the
+   parameter because the deck used it only inside .if, and with a level
+   source added so that it did, ngspice stopped on the kit's capacitor
+   model parameters (crdlm3 and others undefined) in every run. A small
+   deck without the kit had chosen its include correctly. The extension
+   was taken back, so the run still covers a write edge only (N1), and the
+   read and cal_done cases are not run.
+
 4 Layout
 ========
 
