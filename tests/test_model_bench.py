@@ -194,3 +194,24 @@ def test_missing_model_access_prints_split_and_fails(monkeypatch, capsys, tmp_pa
     assert "access_ns = " not in out.out.replace("transistor_access_ns", "")
     assert "access_error_pct" not in out.out
     assert "printed no access time" in out.err
+
+
+def test_failed_transistor_read_still_prints_the_model_split(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(bench.decks, "environment", lambda: (None, None, tmp_path))
+    monkeypatch.setattr(bench, "block_figures", lambda: {})
+    monkeypatch.setattr(bench, "derive", lambda figures: {})
+    monkeypatch.setattr(bench.model_params, "write", lambda *args: None)
+    monkeypatch.setattr(bench, "write_plan", lambda *args: None)
+    monkeypatch.setattr(bench, "compile_model", lambda folder: None)
+    monkeypatch.setattr(bench, "run_model", lambda *args: {
+        "cal_cycles": 7, "code": 6, "words_ok": 0, "split_mv": 0.0})
+
+    def broken():
+        raise bench.BenchError("short_read.py failed: no slow read moved dout")
+
+    monkeypatch.setattr(bench, "short_read", broken)
+    assert bench.main([]) == 1
+    out = capsys.readouterr()
+    assert "split_mv = 0" in out.out
+    assert "transistor_" not in out.out
+    assert "no slow read moved dout" in out.err

@@ -220,19 +220,25 @@ def main(argv=None):
         plan_path = folder / "model.plan"
         write_plan(plan_path, plans.short_read())
         model = run_model(compile_model(folder), params_path, plan_path, folder / "model.log")
-        transistors = short_read()
     except (decks.DeckError, BenchError, model_params.ParamError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # The model's own figures come first, so a transistor read that fails
+    # still leaves the model's split to judge.
     if "access_ns" in model:
         print(f"access_ns = {model['access_ns']:.6g}")
-    print(f"transistor_access_ns = {transistors['access_ns']:.6g}")
     print(f"split_mv = {model['split_mv']:.6g}")
-    print(f"transistor_split_mv = {transistors['split_mv']:.6g}")
     print(f"code = {model['code']:.0f}")
-    print(f"transistor_code = {transistors['code']:.0f}")
     print(f"words_ok = {model['words_ok']:.0f}")
+    try:
+        transistors = short_read()
+    except (decks.DeckError, BenchError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"transistor_access_ns = {transistors['access_ns']:.6g}")
+    print(f"transistor_split_mv = {transistors['split_mv']:.6g}")
+    print(f"transistor_code = {transistors['code']:.0f}")
     print(f"transistor_words_ok = {transistors['words_ok']:.0f}")
 
     # The access times are compared at one code only, so a disagreement
