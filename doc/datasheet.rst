@@ -148,7 +148,12 @@ applies. Each figure below names the run that made it. Runs C10 and H1 are
 described in section 11. Every figure of this section comes from
 transistor simulation. C10 simulates the four drawn cells from their
 extracted layouts and every other block from its schematic, and H1 uses
-schematics only, as none of its blocks is drawn.
+schematics only, as none of its blocks is drawn. C10 ran on the macro
+before the read mux closed at SAE, the clock gating, the word-line cut
+through the shared enables, the replica map of 1 to 8 cells and SAE after
+the word-line fall. The tables of this section that name C10 were not yet
+rerun on that design, and the README's results from the clean-clone run C11
+supersede them where both give a figure.
 
 Setup and hold were searched to 3 ps on one input register with the clock
 tree and the other 17 registers as its load (H1, schematic). The data edge
@@ -774,20 +779,23 @@ run ends SIGNOFF OPEN.
    * - row
      - status
    * - read energy (specification, at most 4 pJ at tt)
-     - 5.68 pJ at tt (C10). The sense amplifiers take 1.48 pJ against a
-       budget of 0.2 and the timing chain 1.36 against 1.1 (E2). Three
-       attempts are recorded.
+     - 4.48 pJ at tt (C11), 5.68 pJ before the read-energy work (C10). By
+       block group (E3) the SAE chain takes 1.03 pJ against 0.70 and the
+       timing group 1.09 against 0.95. The attempts are recorded in design
+       failures 3.3 to 3.26.
    * - margin amplifier threshold (plan, 80 to 110 mV)
-     - 70 mV at ss_cold to 125 mV at ff_hot with nominal devices (C10); the
-       step of a low-threshold input device follows the firing current.
+     - 47.8 to 70.5 mV with nominal devices over the corners (C11), after
+       the read mux closed at SAE; 70 to 125 mV before it (C10).
        Thirteen attempts are recorded.
    * - margin amplifier sigma (plan, at most 4 mV)
-     - 5.79 mV over 30 samples at tt (C10). Three attempts are recorded.
+     - 7.27 mV over 30 samples at tt (C11), 5.79 mV before the mux closed
+       at SAE (C10). Three attempts are recorded.
    * - sense amplifier resolve time (plan, at most 100 ps at tt)
-     - 232.7 ps extracted at tt (C10). Three attempts are recorded.
+     - 266.5 ps extracted at tt (C11) with the smaller latch, 232.7 ps
+       before it (C10). Three attempts are recorded.
    * - sense-enable delay (plan, at most 250 ps)
-     - 314 ps at ss_cold and 258 ps at fs_cold (C10), and 316 ps at the
-       ss, -40 C, 1.62 V crossing (X2); no attempt is recorded yet.
+     - 360 ps at ss_cold and 251 ps at tt (C11) with SAE two stages after
+       the word-line fall; 314 ps at ss_cold before (C10).
    * - march run time (plan, 13 minutes on one core)
      - about 17 CPU minutes at tt with device bypass; five other settings tried (design failure 2.8).
    * - copy tracking at fs_cold (plan, step ratio at least 1.95)

@@ -177,15 +177,19 @@ def test_derive_fails_without_margin_points():
 # Model that reads no word right
 # ----------------------------------------------------------------------------
 
-def test_missing_model_access_prints_split_and_fails(monkeypatch, capsys, tmp_path):
+def stub_model_bench(monkeypatch, tmp_path, model):
+    """Every step of the model bench replaced, the model run giving `model`."""
     monkeypatch.setattr(bench.decks, "environment", lambda: (None, None, tmp_path))
     monkeypatch.setattr(bench, "block_figures", lambda: {})
     monkeypatch.setattr(bench, "derive", lambda figures: {})
     monkeypatch.setattr(bench.model_params, "write", lambda *args: None)
     monkeypatch.setattr(bench, "write_plan", lambda *args: None)
     monkeypatch.setattr(bench, "compile_model", lambda folder: None)
-    monkeypatch.setattr(bench, "run_model", lambda *args: {
-        "cal_cycles": 7, "code": 6, "words_ok": 0, "split_mv": 0.0})
+    monkeypatch.setattr(bench, "run_model", lambda *args: model)
+
+
+def test_missing_model_access_prints_split_and_fails(monkeypatch, capsys, tmp_path):
+    stub_model_bench(monkeypatch, tmp_path, {"cal_cycles": 7, "code": 6, "words_ok": 0, "split_mv": 0.0})
     monkeypatch.setattr(bench, "short_read", lambda: {
         "code": 3, "words_ok": 4, "access_ns": 1.4, "split_mv": 240.0})
     assert bench.main([]) == 1
@@ -197,14 +201,7 @@ def test_missing_model_access_prints_split_and_fails(monkeypatch, capsys, tmp_pa
 
 
 def test_failed_transistor_read_still_prints_the_model_split(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(bench.decks, "environment", lambda: (None, None, tmp_path))
-    monkeypatch.setattr(bench, "block_figures", lambda: {})
-    monkeypatch.setattr(bench, "derive", lambda figures: {})
-    monkeypatch.setattr(bench.model_params, "write", lambda *args: None)
-    monkeypatch.setattr(bench, "write_plan", lambda *args: None)
-    monkeypatch.setattr(bench, "compile_model", lambda folder: None)
-    monkeypatch.setattr(bench, "run_model", lambda *args: {
-        "cal_cycles": 7, "code": 6, "words_ok": 0, "split_mv": 0.0})
+    stub_model_bench(monkeypatch, tmp_path, {"cal_cycles": 7, "code": 6, "words_ok": 0, "split_mv": 0.0})
 
     def broken():
         raise bench.BenchError("short_read.py failed: no slow read moved dout")

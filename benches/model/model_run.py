@@ -79,7 +79,7 @@ def fitted_lag(figures, slope, split_name):
     """Lag that makes the model's straight-line split meet the column's, averaged over the
     codes whose column split lies in the window.
 
-    The model opens the word line from the lead to the earlier of SAE and the
+    The model opens the word line from the word-line lead to the earlier of SAE and the
     cut. Near the crossing that window is about 100 ps, comparable with the word
     line's own edges, so the lag of a word line held open undercounts the time
     lost at both ends.
