@@ -501,6 +501,16 @@ cell is said to be extracted.
    was taken back, so the run still covers a write edge only (N1), and the
    read and cal_done cases are not run.
 
+3.28 Planted margin skew not caught after the transistor read failed
+   In the clean-clone run C11 the planted fault margin_skew_reversed
+   calibrated the model to code 6 with no split, and the short transistor
+   read, also at code 6, moved no dout bit, so its script failed. The model
+   bench had run the transistor read before printing any figure, so
+   model_split gave no value and the fault counted as not caught. The bench
+   now prints the model's access time, split, code and word count before
+   it runs the transistor read, and a failed read still ends the run with
+   an error.
+
 4 Layout
 ========
 
