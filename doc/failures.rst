@@ -509,7 +509,8 @@ cell is said to be extracted.
    model_split gave no value and the fault counted as not caught. The bench
    now prints the model's access time, split, code and word count before
    it runs the transistor read, and a failed read still ends the run with
-   an error.
+   an error. Run F2 showed that this is not enough: signoff takes no
+   figure from a run that exits 1, so the fault stays uncaught (listed).
 
 4 Layout
 ========

@@ -51,7 +51,7 @@ corner with their curves. The runs are named as follows.
 | run | command | date (UTC) |
 |-----|---------|------------|
 | C11 | `CI=true HOME= bash .ci/run` in a fresh clone of commit aed9238, that is `make test` with `signoff run` on every configuration; exit 2: verdicts PASS for precharge and replica_column, OPEN for sae_gen and sense_amp, and FAIL for sram32x8, whose every failed row was on the pending list but whose planted fault margin_skew_reversed was not caught, because under it the transistor short read failed before the model bench printed the model's split (the model bench now prints the model's figures before the transistor read; checked by F2 below, and no clean-clone run has followed the fix); `make test` 52.0 minutes | 2026-12-25 17:44 to 18:37 |
-| F2 | `signoff sim signoff/sram32x8.toml model --corner tt` on a copy of the final tree with `tests/patches/margin_skew_reversed.patch` applied, the planted fault's row alone; a `signoff run --only faults` was started but reruns the whole clean specification first and was stopped unfinished | 2026-12-25 @@F2END@@ |
+| F2 | `signoff sim signoff/sram32x8.toml model --corner tt` on a copy of the final tree with `tests/patches/margin_skew_reversed.patch` applied, the planted fault's row alone; a `signoff run --only faults` was started but reruns the whole clean specification first and was stopped unfinished | 2026-12-25 19:01; the model printed a split of 0 mV at code 6, but the bench still exits 1 when the transistor read fails, and signoff takes no figure from a run that exits 1, so model_split gave no value and the fault is still not caught (listed) |
 | Y1 | `signoff sim signoff/sram32x8.toml march --samples 0` at five corners on the design of commit aed9238 (run on 38ad377's parent tree, whose circuits and march deck are the same) | 2026-12-25 17:33 |
 | O1 | `signoff sim signoff/sram32x8.toml sa_offset --corner tt` with the widened offset window of commit bfe0ec5 | 2026-12-25 17:26 |
 | Q1 | `signoff sim signoff/sram32x8.toml model --corner tt` on the design of commit aed9238 | 2026-12-25 17:08 |
