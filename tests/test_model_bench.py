@@ -212,3 +212,28 @@ def test_failed_transistor_read_still_prints_the_model_split(monkeypatch, capsys
     assert "split_mv = 0" in out.out
     assert "transistor_" not in out.out
     assert "no slow read moved dout" in out.err
+
+
+def test_model_only_runs_no_transistor_read(monkeypatch, capsys, tmp_path):
+    stub_model_bench(monkeypatch, tmp_path, {"cal_cycles": 7, "code": 6, "words_ok": 0, "split_mv": 0.0})
+
+    def never():
+        raise AssertionError("the model-only bench ran the transistor read")
+
+    monkeypatch.setattr(bench, "short_read", never)
+    assert bench.main(["--model-only"]) == 0
+    out = capsys.readouterr()
+    assert "split_mv = 0" in out.out
+    assert "code = 6" in out.out
+    assert "access_error_pct" not in out.out
+
+
+def test_model_only_fails_when_the_model_fails(monkeypatch, capsys, tmp_path):
+    stub_model_bench(monkeypatch, tmp_path, {"cal_cycles": 7, "code": 3, "words_ok": 4, "split_mv": 240.0})
+
+    def broken(*_):
+        raise bench.BenchError("model run failed, see model.log")
+
+    monkeypatch.setattr(bench, "run_model", broken)
+    assert bench.main(["--model-only"]) == 1
+    assert "model run failed" in capsys.readouterr().err

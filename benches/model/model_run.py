@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model_run.py : model bench, block decks to model to transistor read
+# model_run.py : model benches, block decks to model, then the transistor read
 # ============================================================================
 """Run the block decks at the corner, write the model's parameters, run the model and the
-short transistor read through the same sequence, and print both figures side by side."""
+short transistor read through the same sequence, and print both figures side by side.
+With --model-only it stops after the model: the model's code and split then need no
+transistor read."""
 
 import argparse
 import datetime
@@ -202,8 +204,11 @@ def error_pct(model, transistors):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params-only", action="store_true",
-                        help="run the block decks, write the parameter file and stop")
+    stop = parser.add_mutually_exclusive_group()
+    stop.add_argument("--params-only", action="store_true",
+                      help="run the block decks, write the parameter file and stop")
+    stop.add_argument("--model-only", action="store_true",
+                      help="run the block decks and the model, print the model's figures and stop")
     args = parser.parse_args(argv)
     try:
         _, _, folder = decks.environment()
@@ -224,13 +229,13 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # The model's own figures come first, so a transistor read that fails
-    # still leaves the model's split to judge.
     if "access_ns" in model:
         print(f"access_ns = {model['access_ns']:.6g}")
     print(f"split_mv = {model['split_mv']:.6g}")
     print(f"code = {model['code']:.0f}")
     print(f"words_ok = {model['words_ok']:.0f}")
+    if args.model_only:
+        return 0
     try:
         transistors = short_read()
     except (decks.DeckError, BenchError, OSError) as error:
