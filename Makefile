@@ -13,8 +13,20 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
         bit-swap bench-accuracy guard-directed write-path setup-hold devices access-sweep snm-curves plots \
         model-codes model-drift clean
 
+# A missed row still leaves a march that ran, so it ends make with 0 and is
+# printed again below; make test gives the verdict. A run that gave no value
+# fails make.
 all: build
-	signoff sim signoff/sram32x8.toml march --corner $(CORNER)
+	@log=build/march_$(CORNER).log; \
+	signoff sim signoff/sram32x8.toml march --corner $(CORNER) 2>&1 | tee $$log; \
+	status=$${PIPESTATUS[0]}; \
+	[ $$status -eq 0 ] && exit 0; \
+	if grep -q '^row .*, not measured' $$log || ! grep -q '^row .*, \(met\|missed\)' $$log; then \
+	    echo "make: the march gave no figures at $(CORNER) (exit $$status)"; exit $$status; \
+	fi; \
+	echo "make: the march ran at $(CORNER); rows not met:"; \
+	grep '^row .*, missed' $$log | sed 's/^/    /'; \
+	echo "make: only SIGNOFF PASS from make test is signed off"
 
 build: rtl netlists layout
 

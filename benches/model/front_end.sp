@@ -6,6 +6,8 @@ front_end: clock to address register, replica word line and data word line
 
 * Run by benches/model/model_run.py, which includes the corner header and cells.
 * One read at code 4 from row 12 to row 3: a1 and a2 rise, a3 and a4 fall.
+* The core's wiring comes from spice/levels/front_end.spice, typed by the
+* core's own generator.
 
 .param t_clock = 0.4n
 .param t_stop  = 4n
@@ -32,64 +34,18 @@ vclk clk_src 0 pwl(0 0 {t_clock} 0 {t_clock + 100p} {vdd})
 xclk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
 
 * ----------------------------------------------------------------------------
-* Input registers, state set below
+* Core's registers, timing path, replica and sense enable
 * ----------------------------------------------------------------------------
 
-* The din group is stopped, as in a read. The code group is clocked, as in a
-* calibration read, and loads code 4.
-xgate_d   clk  0   0    ck_d ckb_d vdd 0 clock_gate
-xgate_c   clk  vdd calq ck_c ckb_c vdd 0 clock_gate
+* A read of row 12 to row 3 at code 4: din stopped with we low, the code
+* group clocked with cal high.
+.include $ROOT/spice/levels/front_end.spice
 
-xr_a0     0    ck ckb a0q a0qb vdd 0 input_reg
-xr_a1     vdd  ck ckb a1q a1qb vdd 0 input_reg
-xr_a2     vdd  ck ckb a2q a2qb vdd 0 input_reg
-xr_a3     0    ck ckb a3q a3qb vdd 0 input_reg
-xr_a4     0    ck ckb a4q a4qb vdd 0 input_reg
-xr_d0     0    ck_d ckb_d d0q d0qb vdd 0 input_reg
-xr_d1     0    ck_d ckb_d d1q d1qb vdd 0 input_reg
-xr_d2     0    ck_d ckb_d d2q d2qb vdd 0 input_reg
-xr_d3     0    ck_d ckb_d d3q d3qb vdd 0 input_reg
-xr_d4     0    ck_d ckb_d d4q d4qb vdd 0 input_reg
-xr_d5     0    ck_d ckb_d d5q d5qb vdd 0 input_reg
-xr_d6     0    ck_d ckb_d d6q d6qb vdd 0 input_reg
-xr_d7     0    ck_d ckb_d d7q d7qb vdd 0 input_reg
-xr_we     0    ck ckb weq weqb vdd 0 input_reg
-xr_cal    vdd  ck ckb calq calqb vdd 0 input_reg
-xr_c0     0    ck_c ckb_c c0q c0qb vdd 0 input_reg
-xr_c1     0    ck_c ckb_c c1q c1qb vdd 0 input_reg
-xr_c2     vdd  ck_c ckb_c c2q c2qb vdd 0 input_reg
-xr_ref_we 0    ck_c ckb_c ref_weq ref_weqb vdd 0 input_reg
+xfe  clk 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 vdd
++    a0q a0qb a1q a2q a3q a4q pch_b sae rbl rwl
++    wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 front_end
 
-* ----------------------------------------------------------------------------
-* Timing path as in sram_core
-* ----------------------------------------------------------------------------
-
-xtiming   clk weq ref_weq a0q a4q a4qb wl_en_d cut_b ck ckb pch_b wl_en rwl_enb
-+         wlg0_b wlg1_b wr wen_data wen_ref wsel0 wsel1 wsel_ref vdd 0 timing_ctl
-xsae_copy wl_en wl_en_d vdd 0 sae_copy
-xdecoder  a1q a1qb a2q a2qb a3q a3qb a4q a4qb rowb0 rowb1 rowb2 rowb3 rowb4 rowb5 rowb6 rowb7
-+         rowb8 rowb9 rowb10 rowb11 rowb12 rowb13 rowb14 rowb15 vdd 0 row_decoder
-xwl0      rowb0  wlg0_b wl0  vdd 0 wl_driver
-xwl1      rowb1  wlg0_b wl1  vdd 0 wl_driver
-xwl2      rowb2  wlg0_b wl2  vdd 0 wl_driver
-xwl3      rowb3  wlg0_b wl3  vdd 0 wl_driver
-xwl4      rowb4  wlg0_b wl4  vdd 0 wl_driver
-xwl5      rowb5  wlg0_b wl5  vdd 0 wl_driver
-xwl6      rowb6  wlg0_b wl6  vdd 0 wl_driver
-xwl7      rowb7  wlg0_b wl7  vdd 0 wl_driver
-xwl8      rowb8  wlg1_b wl8  vdd 0 wl_driver
-xwl9      rowb9  wlg1_b wl9  vdd 0 wl_driver
-xwl10     rowb10 wlg1_b wl10 vdd 0 wl_driver
-xwl11     rowb11 wlg1_b wl11 vdd 0 wl_driver
-xwl12     rowb12 wlg1_b wl12 vdd 0 wl_driver
-xwl13     rowb13 wlg1_b wl13 vdd 0 wl_driver
-xwl14     rowb14 wlg1_b wl14 vdd 0 wl_driver
-xwl15     rowb15 wlg1_b wl15 vdd 0 wl_driver
-xrwl      wr     rwl_enb rwl vdd 0 wl_driver
-
-* replica bitline and sense enable, each amplifier's share of sae
-xreplica  rbl rwl pch_b c0q c0qb c1q c1qb c2q c2qb vdd 0 replica_column
-xsae_gen  rbl pch_b sae cut_b wlf vdd 0 sae_gen
+* each amplifier's share of sae
 xsa0      sae vdd 0 sae_load
 xsa1      sae vdd 0 sae_load
 xsa2      sae vdd 0 sae_load
@@ -149,43 +105,7 @@ xa0_mux   vdd a0q  vdd vdd sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=13.92 as=13.
 xa0b_mux  vdd a0qb vdd vdd sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=13.92 as=13.92 pd=98.6 ps=98.6
 xpch_pre  vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=54.0 l=0.15 ad=15.66 as=15.66 pd=110.6 ps=110.6
 
-* wiring estimates, as in the core
-cw_ck        ck        0 12f
-cw_ckb       ckb       0 12f
-cw_ck_d      ck_d      0 6f
-cw_ckb_d     ckb_d     0 6f
-cw_ck_c      ck_c      0 4f
-cw_ckb_c     ckb_c     0 4f
-cw_pch_b     pch_b     0 1f
-cw_sae       sae       0 4.4f
-cw_cut_b     cut_b     0 5f
-cw_wlg0_b    wlg0_b    0 4f
-cw_wlg1_b    wlg1_b    0 4f
-cw_rwl       rwl       0 4.8f
-cw_rbl       rbl       0 2f
-cw_a0q       a0q       0 5f
-cw_a0qb      a0qb      0 5f
-cw_wsel0     wsel0     0 5f
-cw_wsel1     wsel1     0 5f
-cw_wen_data  wen_data  0 5f
-cw_wl_en     wl_en     0 2f
-cw_wl_en_d   wl_en_d   0 2f
-cw_rowb0     rowb0     0 1.0f
-cw_rowb1     rowb1     0 1.0f
-cw_rowb2     rowb2     0 1.0f
-cw_rowb3     rowb3     0 1.0f
-cw_rowb4     rowb4     0 1.0f
-cw_rowb5     rowb5     0 1.0f
-cw_rowb6     rowb6     0 1.0f
-cw_rowb7     rowb7     0 1.0f
-cw_rowb8     rowb8     0 1.0f
-cw_rowb9     rowb9     0 1.0f
-cw_rowb10    rowb10    0 1.0f
-cw_rowb11    rowb11    0 1.0f
-cw_rowb12    rowb12    0 1.0f
-cw_rowb13    rowb13    0 1.0f
-cw_rowb14    rowb14    0 1.0f
-cw_rowb15    rowb15    0 1.0f
+* word-line wiring, as in the array
 cw_wl0       wl0       0 8.5f
 cw_wl1       wl1       0 8.5f
 cw_wl2       wl2       0 8.5f
@@ -207,24 +127,24 @@ cw_wl15      wl15      0 8.5f
 * State before the edge
 * ----------------------------------------------------------------------------
 
-.ic v(xr_a0.s1)={vdd}     v(a0q)=0         v(a0qb)={vdd}
-.ic v(xr_a1.s1)={vdd}     v(a1q)=0         v(a1qb)={vdd}
-.ic v(xr_a2.s1)={vdd}     v(a2q)=0         v(a2qb)={vdd}
-.ic v(xr_a3.s1)=0         v(a3q)={vdd}     v(a3qb)=0
-.ic v(xr_a4.s1)=0         v(a4q)={vdd}     v(a4qb)=0
-.ic v(xr_d0.s1)={vdd}     v(d0q)=0         v(d0qb)={vdd}
-.ic v(xr_d1.s1)={vdd}     v(d1q)=0         v(d1qb)={vdd}
-.ic v(xr_d2.s1)={vdd}     v(d2q)=0         v(d2qb)={vdd}
-.ic v(xr_d3.s1)={vdd}     v(d3q)=0         v(d3qb)={vdd}
-.ic v(xr_d4.s1)={vdd}     v(d4q)=0         v(d4qb)={vdd}
-.ic v(xr_d5.s1)={vdd}     v(d5q)=0         v(d5qb)={vdd}
-.ic v(xr_d6.s1)={vdd}     v(d6q)=0         v(d6qb)={vdd}
-.ic v(xr_d7.s1)={vdd}     v(d7q)=0         v(d7qb)={vdd}
-.ic v(xr_we.s1)={vdd}     v(weq)=0         v(weqb)={vdd}
-.ic v(xr_c0.s1)={vdd}     v(c0q)=0         v(c0qb)={vdd}
-.ic v(xr_c1.s1)={vdd}     v(c1q)=0         v(c1qb)={vdd}
-.ic v(xr_c2.s1)=0         v(c2q)={vdd}     v(c2qb)=0
-.ic v(xr_ref_we.s1)={vdd} v(ref_weq)=0     v(ref_weqb)={vdd}
+.ic v(xfe.xr_a0.s1)={vdd}   v(a0q)=0                v(a0qb)={vdd}
+.ic v(xfe.xr_a1.s1)={vdd}   v(a1q)=0                v(xfe.a1qb)={vdd}
+.ic v(xfe.xr_a2.s1)={vdd}   v(a2q)=0                v(xfe.a2qb)={vdd}
+.ic v(xfe.xr_a3.s1)=0       v(a3q)={vdd}            v(xfe.a3qb)=0
+.ic v(xfe.xr_a4.s1)=0       v(a4q)={vdd}            v(xfe.a4qb)=0
+.ic v(xfe.xr_d0.s1)={vdd}   v(xfe.d0q)=0            v(xfe.d0qb)={vdd}
+.ic v(xfe.xr_d1.s1)={vdd}   v(xfe.d1q)=0            v(xfe.d1qb)={vdd}
+.ic v(xfe.xr_d2.s1)={vdd}   v(xfe.d2q)=0            v(xfe.d2qb)={vdd}
+.ic v(xfe.xr_d3.s1)={vdd}   v(xfe.d3q)=0            v(xfe.d3qb)={vdd}
+.ic v(xfe.xr_d4.s1)={vdd}   v(xfe.d4q)=0            v(xfe.d4qb)={vdd}
+.ic v(xfe.xr_d5.s1)={vdd}   v(xfe.d5q)=0            v(xfe.d5qb)={vdd}
+.ic v(xfe.xr_d6.s1)={vdd}   v(xfe.d6q)=0            v(xfe.d6qb)={vdd}
+.ic v(xfe.xr_d7.s1)={vdd}   v(xfe.d7q)=0            v(xfe.d7qb)={vdd}
+.ic v(xfe.xr_we.s1)={vdd}   v(xfe.weq)=0            v(xfe.weqb)={vdd}
+.ic v(xfe.xr_c0.s1)={vdd}   v(xfe.c0q)=0            v(xfe.c0qb)={vdd}
+.ic v(xfe.xr_c1.s1)={vdd}   v(xfe.c1q)=0            v(xfe.c1qb)={vdd}
+.ic v(xfe.xr_c2.s1)=0       v(xfe.c2q)={vdd}        v(xfe.c2qb)=0
+.ic v(xfe.xr_ref_we.s1)={vdd} v(xfe.ref_weq)=0       v(xfe.ref_weqb)={vdd}
 
 * row 3 cells hold 0 on q
 .ic v(q3_0)=0  v(qb3_0)={vdd}  v(q3_1)=0  v(qb3_1)={vdd}  v(q3_2)=0  v(qb3_2)={vdd}
