@@ -510,7 +510,15 @@ cell is said to be extracted.
    now prints the model's access time, split, code and word count before
    it runs the transistor read, and a failed read still ends the run with
    an error. Run F2 showed that this is not enough: signoff takes no
-   figure from a run that exits 1, so the fault stays uncaught (listed).
+   figure from a run that exits 1, so the fault stays uncaught.
+
+   Fix: the model's code and split now come from a bench of their own,
+   `model_alone`, which runs the block decks and the model and no
+   transistor read. `model_split` reads that bench, and `model_agreement`
+   keeps the bench with the transistor read. Under the planted fault
+   `model_alone` at tt (run F3) calibrates the model to code 6 with a
+   split of 0 mV and exits 0, so `model_split` misses and the fault is
+   caught without rerunning the transistor read.
 
 4 Layout
 ========
