@@ -10,7 +10,7 @@ RECORDS  ?= build/records
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all build rtl netlists layout unit test column-codes energy-groups corner-crossings reset-near-edge power-up \
-        bit-swap bench-accuracy guard-directed write-path setup-hold devices access-sweep snm-curves plots \
+        bit-swap bench-accuracy guard-directed input-load write-path setup-hold devices access-sweep snm-curves plots \
         model-codes model-drift clean
 
 # A missed row still leaves a march that ran, so it ends make with 0 and is
@@ -80,6 +80,14 @@ column-codes: build
 	  echo $$? > $(RECORDS)/column_codes.status; } | $(PYTHON) records/codes_table.py \
 	  | tee records/column_codes.txt; \
 	status=$${PIPESTATUS[1]}; [ $$(cat $(RECORDS)/column_codes.status) -eq 0 ] && [ $$status -eq 0 ]
+
+# Data and margin amplifier input loads at five corners; recorded, not in CI
+input-load: build
+	@mkdir -p $(RECORDS)
+	@{ signoff sim records/input_load.toml input_load --samples 0 -j 2 \
+	      --out $(RECORDS)/input_load 2>&1; \
+	  echo $$? > $(RECORDS)/input_load.status; } | tee records/input_load.txt; \
+	exit $$(cat $(RECORDS)/input_load.status)
 
 # Shortest bench of each block at the crossings of the ranges; recorded, not in CI
 # The pipe through tee would hide a miss, so the exit status is kept in a file.
