@@ -622,3 +622,12 @@ cell is said to be extracted.
    gives 35.5 and 34.4 ps at tt. Each code's lag in that fit lies within
    about 3 ps of the mean, and the model then gives 144 and 94 mV at codes
    3 and 4 and lands on code 2, as the macro does.
+
+6.4 Output deck stopped before the output fell at ss_cold
+   The model's parameters at five corners (``make model-codes``) gave no
+   figure at ss_cold, because the output-driver deck stopped at 2.2 ns
+   while its amplifier output rose at 1.97 ns there, and dout had not yet
+   fallen. CI runs the model bench at tt only, where the same deck ends
+   with 700 ps to spare, so the miss showed only in the record. Both
+   transients now run to 3.2 ns, and at ss_cold the deck gives 242 ps of
+   output fall and 190 ps of rise.

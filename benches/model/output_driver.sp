@@ -180,7 +180,7 @@ set num_threads=1
 
 alterparam row = 0
 reset
-tran 1p 2.2n 0 2p
+tran 1p 3.2n 0 2p
 let vh = v(half)[0]
 let t_r = -1
 let t_q = -1
@@ -196,7 +196,7 @@ destroy all
 
 alterparam row = 1
 reset
-tran 1p 2.2n 0 2p
+tran 1p 3.2n 0 2p
 let vh = v(half)[0]
 let t_s = -1
 let t_q = -1
