@@ -4,6 +4,17 @@
 * column.sp : calibration and one read of a data column
 * ============================================================================
 
+* Run time. Every clock cycle costs about 275 time points, most of them in
+* the 2 ns after each edge, whether a figure is read in it or not. The first
+* cut held reset over two clock edges and ran on for two cycles after the
+* edge that ends the measured read, 12 edges and 16,591 Newton iterations at
+* tt. Reset now rises and falls before the first edge, and the run stops
+* just after the edge that ends the read, 8 edges and 11,501 iterations.
+* Beside five other runs on the machine, one run at tt took 42 to 46 CPU s
+* where the first cut took 53 to 54 s. The 100 ps step cap is kept, because
+* a 200 ps cap saved only 7% of the iterations and moved a bitline's fall
+* at ff_hot from 6.0 to 7.7 mV.
+
 .include $ROOT/spice/levels/bit_slice.spice
 .include $ROOT/spice/levels/ref_slice.spice
 .include $ROOT/spice/levels/column.spice
@@ -22,7 +33,9 @@ vbench vddb 0 {vdd}
 * clock through a kit buffer, reset, and a user who only reads word 0
 vclk   clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 xclk   clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4
-vreset reset 0 pwl(0 0 0.5n 0 0.6n {vdd} 22.5n {vdd} 22.6n 0)
+* The controller resets at once and counts its synchroniser edges from the
+* release, so no clock edge is needed while reset is high.
+vreset reset 0 pwl(0 0 0.5n 0 0.6n {vdd} 2.5n {vdd} 2.6n 0)
 
 * controller and its output stage
 ain   [clk reset margin_ok] [lclk lreset lmargin] pin_in
@@ -93,12 +106,13 @@ cw0  q 0 15f
 .save v(xcol.q_r0c16) v(xcol.bl0) v(xcol.blb0) v(xcol.refbl) v(xcol.refblb)
 .save v(xcol.rsel0_b) v(xcol.rsel_ref_b) v(xcol.wl0)
 
-.tran 100p 125n
+.tran 100p 85.5n
 
 .control
 set num_threads=1
 set filetype=binary
 run
+rusage all
 write column.raw
 .endc
 
