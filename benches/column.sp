@@ -10,8 +10,8 @@
 * edge that ends the measured read, 12 edges and 16,591 Newton iterations at
 * tt. Reset now rises and falls before the first edge, and the run stops
 * just after the edge that ends the read, 8 edges and 11,501 iterations.
-* Beside five other runs on the machine, one run at tt took 42 to 46 CPU s
-* where the first cut took 53 to 54 s. The 100 ps step cap is kept, because
+* Beside five other runs on the machine, one run at tt took 33 to 46 CPU s
+* where the first cut took 47 to 54 s. The 100 ps step cap is kept, because
 * a 200 ps cap saved only 7% of the iterations and moved a bitline's fall
 * at ff_hot from 6.0 to 7.7 mV.
 

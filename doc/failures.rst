@@ -134,9 +134,9 @@ cell is said to be extracted.
    cycles held none: two with reset high and two after the edge that ends
    the measured read. Reset is now released before the first clock edge and
    the run stops at 85.5 ns. At tt the Newton iterations fell from 16,591
-   to 11,501 and the accepted points from 3308 to 2278. Run one at a time
-   beside five other runs, the deck took 53 to 54 CPU s before and 42 to 46
-   s after, so the 30 s budget is still missed. The iterations left cost
+   to 11,501 and the accepted points from 3308 to 2278. Beside five other
+   runs on the machine, the deck took 47 to 54 CPU s before and 33 to 46 s
+   after, so the 30 s budget is still missed. The iterations left cost
    more on average than those removed, and the cause was not found. Gear
    integration and a higher iteration limit per point gave no gain. A 200
    ps step cap saved 7% more iterations but moved the smallest bitline fall
