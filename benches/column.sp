@@ -5,15 +5,15 @@
 * ============================================================================
 
 * Run time. Every clock cycle costs about 275 time points, most of them in
-* the 2 ns after each edge, whether a figure is read in it or not. The first
-* cut held reset over two clock edges and ran on for two cycles after the
-* edge that ends the measured read, 12 edges and 16,591 Newton iterations at
-* tt. Reset now rises and falls before the first edge, and the run stops
-* just after the edge that ends the read, 8 edges and 11,501 iterations.
-* Beside five other runs on the machine, one run at tt took 33 to 46 CPU s
-* where the first cut took 47 to 54 s. The 100 ps step cap is kept, because
-* a 200 ps cap saved only 7% of the iterations and moved a bitline's fall
-* at ff_hot from 6.0 to 7.7 mV.
+* the 2 ns after each edge, whether a figure is read in it or not. The
+* previous deck held reset over two rising clock edges and ran on for 20 ns
+* after the edge that ends the measured read, 125 ns with 12 rising edges and
+* 16,591 Newton iterations at tt. Reset now rises and falls before the first
+* edge and the run stops just after the edge that ends the read, 85.5 ns with
+* 9 rising edges and 11,501 iterations. Beside five other runs on the
+* machine, one run at tt took 33 to 46 CPU s where the previous deck took 47
+* to 54 s. The 100 ps step cap is kept, because a 200 ps cap saved only 7% of
+* the iterations and moved a bitline's fall at ff_hot from 6.0 to 7.7 mV.
 
 .include $ROOT/spice/levels/bit_slice.spice
 .include $ROOT/spice/levels/ref_slice.spice

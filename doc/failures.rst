@@ -130,30 +130,31 @@ cell is said to be extracted.
 2.11 Column bench run time
    The column bench took 70 to 140 s a sample in C11 against its budget of
    30 s, and about 50 CPU s at tt alone. Each clock cycle costs about 275
-   time points, whether a figure is read in it or not, and 4 of the 12
-   cycles held none: two with reset high and two after the edge that ends
-   the measured read. Reset is now released before the first clock edge and
-   the run stops at 85.5 ns. At tt the Newton iterations fell from 16,591
-   to 11,501 and the accepted points from 3308 to 2278. Beside five other
-   runs on the machine, the deck took 47 to 54 CPU s before and 33 to 46 s
-   after, so the 30 s budget is still missed. The iterations left cost
-   more on average than those removed, and the cause was not found. Gear
-   integration and a higher iteration limit per point gave no gain. A 200
-   ps step cap saved 7% more iterations but moved the smallest bitline fall
-   by up to 30%, so the cap stays at 100 ps. Every count held at tt,
-   ss_cold and ff_hot and in samples 1 to 3 at tt. The splits moved by at
-   most 4.4%. The fall of the bitline that holds, a few mV, moved by up to
-   2.4 mV. The first cut's deck moves that figure by up to 3.4 mV when the
-   step is halved.
+   time points, whether a figure is read in it or not. The run took 125 ns,
+   in which two rising edges came with reset high and 20 ns followed the
+   edge that ends the measured read, and no figure was read there. Reset is
+   now released before the first clock edge and the run stops at 85.5 ns,
+   with 9 rising edges where it had 12. At tt the Newton iterations fell
+   from 16,591 to 11,501 and the accepted points from 3308 to 2278. Beside
+   five other runs on the machine, the deck took 47 to 54 CPU s before and
+   33 to 46 s after, so the 30 s budget is still missed. The iterations
+   left cost more on average than those removed, and the cause was not
+   found. Gear integration and a higher iteration limit per point gave no
+   gain. A 200 ps step cap saved 7% more iterations but moved the smallest
+   bitline fall by up to 30%, so the cap stays at 100 ps. Every count held
+   at tt, ss_cold and ff_hot and in samples 1 to 3 at tt. The splits moved
+   by at most 4.4%. The fall of the bitline that holds, a few mV, moved by
+   up to 2.4 mV. The previous deck moves that figure by up to 3.4 mV when
+   the step is halved.
 
 2.12 Column split at tt with the step cap
-   With nominal devices at tt the data split reads 211.8, 197.3 and
-   206.0 mV at step caps of 100, 50 and 25 ps. The first cut's deck reads
-   211.3 and 197.4 mV at 100 and 50 ps, so the spread comes from the read
-   itself, not from the shorter run. At reltol 2e-3 both decks calibrate
-   to code 2 where reltol 1e-3 gives code 3. The halved-step and reltol
-   runs of ``make bench-accuracy`` will therefore report the column at tt
-   outside 5% and its code unequal. This is not fixed.
+   With nominal devices at tt the data split reads 211.8, 197.3 and 206.0
+   mV at step caps of 100, 50 and 25 ps. The previous deck reads 211.3 and
+   197.4 mV at 100 and 50 ps, so the spread comes from the read itself, not
+   from the shorter run. At reltol 2e-3 both decks calibrate to code 2
+   where reltol 1e-3 gives code 3. The halved-step and reltol runs of
+   ``make bench-accuracy`` will therefore report the column at tt outside
+   5% and its code unequal. This is not fixed.
 
 3 Read path
 ===========
