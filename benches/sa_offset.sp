@@ -4,6 +4,14 @@ sa_offset: sense amplifier offset and margin threshold on a loaded column
 * sa_offset.sp : amplifier offset search in the column's read sequence
 * ============================================================================
 
+* Every read used to be parsed again and run to 2.5 ns under a 2 ps step cap,
+* about 1280 points and 4 s of CPU, 50 s a search at tt. The reads now move
+* the word-line edges by alter, stop at 2.3 ns, which is 0.1 ns after the
+* decision at ss_cold, and leave the step to the truncation error under a
+* 10 ps cap, about 1 s a read and 15 s a search. Halving that cap moved the
+* offset by at most 0.5 mV and the margin threshold by at most 4%, as much as
+* halving the old 2 ps cap did.
+
 * margin = 0 puts sense_amp under test and prints offset_mv, margin = 1 puts
 * margin_sa under test with cal high and prints margin_mv. Both figures are
 * sblb minus sbl at the mux outputs when sae crosses vdd/2, at the trim where
@@ -12,7 +20,6 @@ sa_offset: sense amplifier offset and margin threshold on a loaded column
 * here, which only the search's own tests set.
 .param margin     = 0
 .param input_skew = 0
-.param trim       = 0.5
 
 * read timing at the sources
 .param t_release  = 0.3n
@@ -27,9 +34,12 @@ sa_offset: sense amplifier offset and margin threshold on a loaded column
 * so low at the lower end that the latch no longer decided. For the margin,
 * one row opens alone, so a bitline slopes through the decision as in a
 * calibration read: row 1 below a trim of 0.5 and row 0 above it. A
-* threshold of the wrong sign is then measured instead of lost.
-.param t_open_a = {margin > 0.5 ? (trim > 0.5 ? t_sae + 30p - (2*trim - 1)*300p : 5n) : t_sae - 110p - (trim > 0.5 ? (trim - 0.5)*100p : 0)}
-.param t_open_b = {margin > 0.5 ? (trim < 0.5 ? t_sae + 30p - (1 - 2*trim)*300p : 5n) : t_sae - 210p + trim*200p}
+* threshold of the wrong sign is then measured instead of lost. The search
+* sets both opening times by alter, so the deck is parsed once.
+.csparam margin_mode = {margin}
+.csparam t_sae_level = {t_sae}
+.csparam t_edge_time = {t_edge}
+.csparam vdd_level   = {vdd}
 
 * supplies
 vdd   vdd  0 {vdd}
@@ -50,9 +60,9 @@ xbpch  pch_src vss vss vdd vdd pch_b sky130_fd_sc_hd__buf_4
 * column, so the amplifier decides on a split that no longer moves.
 vcut   cut_src 0 pwl(0 0 {t_sae - 60p} 0 {t_sae - 60p + t_edge} {vdd})
 xbcut  cut_src vss vss vdd vdd cut sky130_fd_sc_hd__buf_2
-vwla   wla_src 0 pwl(0 0 {t_open_a} 0 {t_open_a + t_edge} {vdd})
+vwla   wla_src 0 pulse(0 {vdd} 5n {t_edge} {t_edge} 10n 20n)
 xbwla  cut wla_src vss vss vdd vdd wla sky130_fd_sc_hd__and2b_4
-vwlb   wlb_src 0 pwl(0 0 {t_open_b} 0 {t_open_b + t_edge} {vdd})
+vwlb   wlb_src 0 pulse(0 {vdd} 5n {t_edge} {t_edge} 10n 20n)
 xbwlb  cut wlb_src vss vss vdd vdd wlb sky130_fd_sc_hd__and2b_4
 
 * The access gates of the 15 other cells stand as two devices, the side at 0
@@ -243,9 +253,27 @@ while step < steps
   if step = 1
     let target = 1
   end
-  alterparam trim = $&target
-  reset
-  tran 2p 2.5n
+
+  * opening times at this trim, 5 ns meaning never
+  if margin_mode > 0.5
+    let t_open_a = 5n
+    let t_open_b = 5n
+    if target > 0.5
+      let t_open_a = t_sae_level + 30p - (2*target - 1)*300p
+    end
+    if target < 0.5
+      let t_open_b = t_sae_level + 30p - (1 - 2*target)*300p
+    end
+  else
+    let t_open_a = t_sae_level - 110p
+    if target > 0.5
+      let t_open_a = t_sae_level - 110p - (target - 0.5)*100p
+    end
+    let t_open_b = t_sae_level - 210p + target*200p
+  end
+  alter @vwla[pulse] = [ 0 $&vdd_level $&t_open_a $&t_edge_time $&t_edge_time 10n 20n ]
+  alter @vwlb[pulse] = [ 0 $&vdd_level $&t_open_b $&t_edge_time $&t_edge_time 10n 20n ]
+  tran 2p 2.3n 0 10p
 
   let vh = v(half)[0]
   let mode = v(mode_level)[0]
