@@ -34,7 +34,10 @@ cw0  q 0 15f
 * data and reference cells of row 0 hold the known value 0
 .ic v(xcol.q_r0c0)=0 v(xcol.qb_r0c0)={vdd} v(xcol.q_r0c16)=0 v(xcol.qb_r0c16)={vdd}
 
-.tran 100p 30n
+* the second read ends the figures at 20 ns
+.save v(vdd) v(xcol.sae) v(xcol.xslice.sbl) v(xcol.xslice.sblb) v(xcol.xref.sbl)
+.save v(xcol.xref.sblb) v(margin_ok) v(xcol.bl0)
+.tran 100p 20n
 
 .control
 set num_threads=1

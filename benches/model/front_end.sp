@@ -8,7 +8,7 @@ front_end: clock to address register, replica word line and data word line
 * One read at code 4 from row 12 to row 3: a1 and a2 rise, a3 and a4 fall.
 
 .param t_clock = 0.4n
-.param t_stop  = 4n
+.param t_stop  = 2.8n
 
 * supplies
 vcore  vdd  0 {vdd}

@@ -39,7 +39,9 @@ xtrim  xcol.rbl 0 sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim}
 * data and reference cells of row 0 hold the known value 0
 .ic v(xcol.q_r0c0)=0 v(xcol.qb_r0c0)={vdd} v(xcol.q_r0c16)=0 v(xcol.qb_r0c16)={vdd}
 
-.tran 100p 22n
+* the second read's margin_ok, read at 19.5 ns, is the last figure
+.save v(vdd) v(xcol.sae) v(xcol.xref.sbl) v(xcol.xref.sblb) v(margin_ok)
+.tran 100p 20n
 
 .control
 set num_threads=1
