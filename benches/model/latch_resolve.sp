@@ -8,7 +8,9 @@ latch_resolve: data and margin amplifier resolve time against the split
 * Row 0 reads a 0 onto bl for a time set by trim, and both amplifiers read
 * it behind their own muxes, the margin amplifier with cal high. Each run
 * prints the split at the data and margin inputs when sae crosses vdd/2 and
-* the time from there to outb and margin_ok at vdd/2.
+* the time from there to outb and margin_ok at vdd/2. A 5 ps step cap moved
+* the splits by under 1.2% and the resolve times by under 0.3% from a 2 ps
+* cap at tt.
 
 .param trim      = 1
 .param t_release = 0.3n
@@ -198,7 +200,7 @@ while run < 4
     alterparam trim = 200
   end
   reset
-  tran 1p 2.6n 0 2p
+  tran 1p 2.6n 0 5p
 
   let vh = v(half)[0]
   let data_split   = v(sblb) - v(sbl)

@@ -140,7 +140,8 @@ cw_wl0    wl0   0 8.5f
 set num_threads=1
 
 * The code sources are set by alter, so the deck is parsed once. The last
-* edge, SAE at code 0, comes at 1.65 ns at tt and 2.21 ns at ss_cold.
+* edge, SAE at code 0, comes at 1.65 ns at tt and 2.21 ns at ss_cold. A 5 ps
+* step cap moved every delay by under 0.4% from a 2 ps cap at tt.
 let step = 0
 while step < 8
   let c0_level = vdd_level*(step - 2*floor(step/2))
@@ -149,7 +150,7 @@ while step < 8
   alter vc0 dc = $&c0_level
   alter vc1 dc = $&c1_level
   alter vc2 dc = $&c2_level
-  tran 1p 2.8n 0 2p
+  tran 1p 2.8n 0 5p
 
   let vh = v(half)[0]
   let vt = 2*vh - 0.6
