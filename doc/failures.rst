@@ -127,6 +127,18 @@ cell is said to be extracted.
    below zero, so the search stopped there and the parameter bench failed.
    A missing measure now keeps -100 V, which no node of the column reaches.
 
+2.11 Margin end read at ss_cold near the decision level
+   A first cut of the faster offset search let the truncation error set the
+   step under a 20 ps cap. At ss_cold with nominal devices the margin
+   amplifier's moutb then reached 0.798 V 0.6 ns after SAE in the read at
+   the top of the trim range, below the 0.81 V decision level, so the end
+   check found no decision and the search printed no figure. The 2 ps cap
+   had read 0.827 V there. With the 20 ps cap one of three samples at tt
+   also moved the margin threshold by 5.3%. The cap is now 10 ps, which
+   reads 0.816 V at ss_cold and moves no figure by more than 4% when
+   halved. The end read at ss_cold still lies within 20 mV of the decision
+   level, and the decision rule was not changed.
+
 3 Read path
 ===========
 
