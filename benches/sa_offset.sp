@@ -8,9 +8,10 @@ sa_offset: sense amplifier offset and margin threshold on a loaded column
 * about 1280 points and 4 s of CPU, 50 s a search at tt. The reads now move
 * the word-line edges by alter, stop at 2.3 ns, which is 0.1 ns after the
 * decision at ss_cold, and leave the step to the truncation error under a
-* 10 ps cap, about 1 s a read and 15 s a search. Halving that cap moved the
-* offset by at most 0.5 mV and the margin threshold by at most 4%, as much as
-* halving the old 2 ps cap did.
+* 5 ps cap, about 1.7 s a read and 23 s a search. Each sample's figure still
+* moves by about 1.2 mV rms against a 1 ps cap, as it did with the old cap.
+* A 10 ps cap took 15 s a search but moved the margin sigma over 30 samples
+* by 7.6%.
 
 * margin = 0 puts sense_amp under test and prints offset_mv, margin = 1 puts
 * margin_sa under test with cal high and prints margin_mv. Both figures are
@@ -273,7 +274,7 @@ while step < steps
   end
   alter @vwla[pulse] = [ 0 $&vdd_level $&t_open_a $&t_edge_time $&t_edge_time 10n 20n ]
   alter @vwlb[pulse] = [ 0 $&vdd_level $&t_open_b $&t_edge_time $&t_edge_time 10n 20n ]
-  tran 2p 2.3n 0 10p
+  tran 2p 2.3n 0 5p
 
   let vh = v(half)[0]
   let mode = v(mode_level)[0]

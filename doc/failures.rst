@@ -134,10 +134,14 @@ cell is said to be extracted.
    the top of the trim range, below the 0.81 V decision level, so the end
    check found no decision and the search printed no figure. The 2 ps cap
    had read 0.827 V there. With the 20 ps cap one of three samples at tt
-   also moved the margin threshold by 5.3%. The cap is now 10 ps, which
-   reads 0.816 V at ss_cold and moves no figure by more than 4% when
-   halved. The end read at ss_cold still lies within 20 mV of the decision
-   level, and the decision rule was not changed.
+   also moved the margin threshold by 5.3%. A 10 ps cap read 0.816 V at
+   ss_cold but moved the margin sigma over 30 samples at tt from 7.27 to
+   6.72 mV, while a 1 ps cap gave 7.12 mV. Every cap from 1 to 10 ps moves
+   a sample's threshold by about 1.2 mV rms, which is enough to shift a
+   30-sample sigma by several percent. The cap is now 5 ps, which gives
+   7.09 mV over the same 30 samples. The end read at ss_cold still lies
+   within 20 mV of the decision level, and the decision rule was not
+   changed.
 
 3 Read path
 ===========
