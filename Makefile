@@ -9,6 +9,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS  ?= build/records
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
+# first line of each record: when and on which tree it ran
+STAMP = echo "\# run $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short HEAD)$$( \
+            git diff --quiet HEAD -- benches spice rtl signoff layout model || echo ' with local changes')"
+
 .PHONY: all build rtl netlists layout unit test column-codes energy-groups corner-crossings reset-near-edge power-up \
         bit-swap bench-accuracy guard-directed input-load write-path setup-hold devices access-sweep snm-curves plots \
         model-codes model-drift clean
@@ -75,7 +79,7 @@ test: build unit
 # Split against every forced code at tt, nominal devices; recorded, not in CI
 column-codes: build
 	@mkdir -p $(RECORDS)
-	@{ signoff sim records/column_codes.toml codes --samples 0 -j 4 \
+	@{ $(STAMP); signoff sim records/column_codes.toml codes --samples 0 -j 4 \
 	      --out $(RECORDS)/column_codes 2>&1; \
 	  echo $$? > $(RECORDS)/column_codes.status; } | $(PYTHON) records/codes_table.py \
 	  | tee records/column_codes.txt; \
@@ -84,7 +88,7 @@ column-codes: build
 # Data and margin amplifier input loads at five corners; recorded, not in CI
 input-load: build
 	@mkdir -p $(RECORDS)
-	@{ signoff sim records/input_load.toml input_load --samples 0 -j 2 \
+	@{ $(STAMP); signoff sim records/input_load.toml input_load --samples 0 -j 2 \
 	      --out $(RECORDS)/input_load 2>&1; \
 	  echo $$? > $(RECORDS)/input_load.status; } | tee records/input_load.txt; \
 	exit $$(cat $(RECORDS)/input_load.status)
@@ -105,7 +109,7 @@ corner-crossings: build
 reset-near-edge: build
 	@mkdir -p $(RECORDS)
 	@start=$$(date +%s); \
-	{ signoff sim records/reset_near_edge.toml reset_edge --corner tt -j 2 \
+	{ $(STAMP); signoff sim records/reset_near_edge.toml reset_edge --corner tt -j 2 \
 	      --out $(RECORDS)/reset_near_edge 2>&1; \
 	  echo $$? > $(RECORDS)/reset_near_edge.status; \
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/reset_near_edge.txt; \
@@ -115,7 +119,7 @@ reset-near-edge: build
 power-up: build
 	@mkdir -p $(RECORDS)
 	@start=$$(date +%s); \
-	{ signoff sim records/power_up.toml power_up --corner tt --samples 2 -j 2 \
+	{ $(STAMP); signoff sim records/power_up.toml power_up --corner tt --samples 2 -j 2 \
 	      --out $(RECORDS)/power_up 2>&1; \
 	  echo $$? > $(RECORDS)/power_up.status; \
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/power_up.txt; \
@@ -138,7 +142,7 @@ bit-swap:
 # Read energy of each block group at the code of the tt calibration; recorded, not in CI
 energy-groups: build
 	@mkdir -p $(RECORDS)
-	@{ signoff sim records/energy_groups.toml groups --corner tt --out $(RECORDS)/energy_groups 2>&1; \
+	@{ $(STAMP); signoff sim records/energy_groups.toml groups --corner tt --out $(RECORDS)/energy_groups 2>&1; \
 	  echo $$? > $(RECORDS)/energy_groups.status; } | tee records/energy_groups.txt; \
 	exit $$(cat $(RECORDS)/energy_groups.status)
 
@@ -180,7 +184,7 @@ setup-hold: build
 bench-accuracy: build
 	@mkdir -p $(RECORDS)
 	@start=$$(date +%s); \
-	{ $(PYTHON) records/accuracy.py --out $(RECORDS)/accuracy $(if $(ONLY),--only $(ONLY)) 2>&1; \
+	{ $(STAMP); $(PYTHON) records/accuracy.py --out $(RECORDS)/accuracy $(if $(ONLY),--only $(ONLY)) 2>&1; \
 	  echo $$? > $(RECORDS)/accuracy.status; \
 	  echo "wall time: $$(( $$(date +%s) - start )) s"; } | tee records/accuracy.txt; \
 	exit $$(cat $(RECORDS)/accuracy.status)
@@ -238,7 +242,7 @@ plots: layout snm-curves
 model-codes: build
 	@mkdir -p $(RECORDS)
 	@start=$$(date +%s); \
-	{ signoff sim records/model_codes.toml params --samples 0 -j 2 \
+	{ $(STAMP); signoff sim records/model_codes.toml params --samples 0 -j 2 \
 	      --out $(RECORDS)/model_codes 2>&1; corners=$$?; \
 	  signoff sim records/model_codes.toml slope sa_offset --corner tt --samples 30 -j 2 \
 	      --out $(RECORDS)/model_codes_samples 2>&1; samples=$$?; \
