@@ -4,6 +4,16 @@
 * march.sp : calibration, checkerboard and distinct words
 * ============================================================================
 
+* At a 100 ps step cap and trtol 1 the march took 929 CPU seconds at tt for
+* 23,902 accepted points, and 1034 s at ss_cold, where the initial operating
+* point alone took 98 s of gmin stepping. A fifth of the points sat at the
+* cap in the quiet part of each cycle, and one idle cycle came before the
+* first write. With a 1 ns cap, the first write on edge 9 and trtol 3 after
+* the calibration, the run takes 580 to 650 s at tt for 13,748 points and
+* 665 s at ss_cold. Every count is unchanged and every figure lies within
+* 3.5%, the standby current aside (sram32x8 design failures, sections 2.11
+* and 2.12).
+
 .include $ROOT/spice/levels/array.spice
 .include $ROOT/spice/levels/bit_slice.spice
 .include $ROOT/spice/levels/ref_slice.spice
@@ -53,7 +63,29 @@ cw7 q7 0 15f
 .control
 set num_threads=1
 set filetype=binary
+
+* calibration at the configuration's trtol
+stop when time = 92n
+stop when time = 865n
 run
+
+* The search has decided by 92 ns (cal_done rises near 90.3 ns), and the
+* first user inputs move at 93 ns. The reads after it take 180 mV or more
+* of split at the calibrated code, so the truncation tolerance is loosened
+* from there on. ngspice caps trtol at
+* xtrtol (1 by default) on every run or resume of a deck with XSPICE
+* devices, so both are set.
+set xtrtol=3
+option trtol=3
+resume
+
+* The clock stopped at 860 ns. Trapezoidal steps leave a ringing of some
+* 40 uA from point to point in the supply current, so gear integration
+* takes the stopped-clock stretch that the standby current is read from.
+option method=gear
+resume
+
+rusage all
 write march.raw
 .endc
 

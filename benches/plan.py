@@ -12,6 +12,8 @@ FIRST_EDGE = 5e-9       # first rising clock edge
 EDGE = 100e-12          # every bench edge, 0 to 100%
 SETTLE = 8e-9           # inputs move this long after a rising edge, in the quiet part of the cycle
 STANDBY = 40e-9         # clock stopped low at the end
+STEP = 100e-12          # step cap of the block-level runs
+MACRO_STEP = 1e-9       # step cap of the march and fixed benches
 
 WORDS = 32
 # Distinct words at both mux columns and at each address bit set alone. Every
@@ -49,9 +51,9 @@ def unique_word(address):
 class Plan:
     """A list of accesses, one per rising clock edge from `start` on."""
 
-    def __init__(self, start, ops, reset_release=None, standby=STANDBY):
+    def __init__(self, start, ops, reset_release=None, standby=STANDBY, step=STEP):
         self.start, self.ops, self.reset_release = start, list(ops), reset_release
-        self.standby = standby
+        self.standby, self.step = standby, step
 
     def edge(self, index):
         return FIRST_EDGE + index * PERIOD
@@ -183,15 +185,19 @@ def march():
     ops += [("r", a, None, "checkerboard") for a in toggle_order()]
     ops += [("w", a, word, "unique") for a, word in UNIQUE.items()]
     ops += [("r", a, None, "unique") for a in UNIQUE]
-    # reset high over edges 0 and 1, released mid-way through the low phase
-    return Plan(start=10, ops=ops, reset_release=FIRST_EDGE + PERIOD + 0.75 * PERIOD)
+    # Reset is high over edges 0 and 1 and released mid-way through the low
+    # phase. cal_done rises on the falling edge after edge 8, so edge 9 takes
+    # the first write, beside the code group's last load.
+    return Plan(start=9, ops=ops, reset_release=FIRST_EDGE + PERIOD + 0.75 * PERIOD,
+                step=MACRO_STEP)
 
 
 def fixed():
     """Address-unique words written to all 32 addresses, then read back."""
     ops = [("w", a, unique_word(a), "unique") for a in range(WORDS)]
     ops += [("r", a, None, "unique") for a in range(WORDS)]
-    return Plan(start=1, ops=ops)
+    # no figure reads the stopped clock here
+    return Plan(start=1, ops=ops, standby=1e-9, step=MACRO_STEP)
 
 
 def short_read():
@@ -284,7 +290,7 @@ def write_stimulus(plan, path, with_reset, core, saves=True):
     lines += ["", "* initial state"] + initial_state(plan, core)
     if saves:
         lines += ["", "* saved nodes"] + saved(core, reference=with_reset)
-    lines += ["", f".tran 100p {plan.stop * 1e9:.4f}n"]
+    lines += ["", f".tran {plan.step * 1e12:g}p {plan.stop * 1e9:.4f}n"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -334,7 +340,7 @@ def write_reset_stimulus(plan, path, core):
     lines += ["", "* initial state"] + preset_state(plan.preset, core)
     lines += ["", "* saved nodes"]
     lines += inner_nodes(core, sorted({row(5), row(INTERRUPTED)}))
-    lines += ["", f".tran 100p {plan.stop * 1e9:.4f}n"]
+    lines += ["", f".tran {plan.step * 1e12:g}p {plan.stop * 1e9:.4f}n"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -354,7 +360,7 @@ def write_power_up_stimulus(plan, path, core):
     for pin, steps in plan.levels().items():
         lines.append(pwl(pin, steps))
     lines += ["", "* saved nodes"] + inner_nodes(core, [])
-    lines += ["", f".tran 100p {plan.stop * 1e9:.4f}n"]
+    lines += ["", f".tran {plan.step * 1e12:g}p {plan.stop * 1e9:.4f}n"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -21,7 +21,12 @@ VARIANTS = [
     ("reltol_2m", ["march", "fixed", "column"], 1.0, BASE_OPTIONS + " reltol=2e-3"),
     ("coarse",    ["fixed"],                    5.0, BASE_OPTIONS + " reltol=2e-3"),
     ("no_bypass", ["march", "column"],          1.0, "klu trtol=1"),
+    ("trtol_1",   ["march", "fixed"],           1.0, BASE_OPTIONS),
 ]
+
+# The march after its calibration and the fixed bench loosen trtol in their
+# own control blocks; this variant removes that line and keeps trtol 1.
+OWN_TRTOL = {"trtol_1"}
 
 # figures held to 5% of the base run; counts and flags must be equal
 COMPARED = {
@@ -42,12 +47,18 @@ HEAVY_AT_ONCE = 4
 
 LINE = re.compile(r"^(\w+) tt: (.*)$")
 PAIR = re.compile(r"(\w+)=([-+0-9.eE]+)")
-PLAN_STEP = re.compile(r'f"\.tran (\d+)p ')
+PLAN_STEP = re.compile(r"^((?:MACRO_)?STEP) += ([0-9.e+-]+)", re.M)
+DECK_TRTOL = re.compile(r"^(?:option trtol|set xtrtol)=\d+\n", re.M)
 DECK_STEP = re.compile(r"^\.tran (\d+)p ", re.M)
 
 
 def scaled(picoseconds, factor):
     return f"{float(picoseconds) * factor:g}p"
+
+
+def scaled_plan(text, factor):
+    """plan.py with both step caps multiplied by factor, and the number of caps found."""
+    return PLAN_STEP.subn(lambda m: f"{m.group(1)} = {float(m.group(2)) * factor!r}", text)
 
 
 def prepare(variant, step, options, folder):
@@ -59,10 +70,18 @@ def prepare(variant, step, options, folder):
 
     # the march and fixed decks take their .tran line from plan.py
     plan = tree / "benches" / "plan.py"
-    text, count = PLAN_STEP.subn(lambda m: f'f".tran {scaled(m.group(1), step)} ', plan.read_text())
-    if count != 3:
-        sys.exit(f"{variant}: plan.py no longer sets its step in three places")
+    text, count = scaled_plan(plan.read_text(), step)
+    if count != 2:
+        sys.exit(f"{variant}: plan.py no longer sets its step caps in STEP and MACRO_STEP")
     plan.write_text(text)
+
+    if variant in OWN_TRTOL:
+        for name in ("march.sp", "fixed.sp"):
+            deck = tree / "benches" / name
+            text, count = DECK_TRTOL.subn("", deck.read_text())
+            if count == 0:
+                sys.exit(f"{variant}: {name} no longer sets its own trtol")
+            deck.write_text(text)
 
     column = tree / "benches" / "column.sp"
     text, count = DECK_STEP.subn(lambda m: f".tran {scaled(m.group(1), step)} ", column.read_text())

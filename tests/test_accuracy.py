@@ -20,8 +20,25 @@ def test_step_scaling():
 def test_step_patterns_find_every_tran_line():
     plan = (accuracy.ROOT / "benches" / "plan.py").read_text()
     column = (accuracy.ROOT / "benches" / "column.sp").read_text()
-    assert len(accuracy.PLAN_STEP.findall(plan)) == 3
+    assert len(accuracy.PLAN_STEP.findall(plan)) == 2
     assert len(accuracy.DECK_STEP.findall(column)) == 1
+
+
+def test_plan_caps_scale_both_ways():
+    text = "STEP = 100e-12          # block\nMACRO_STEP = 1e-9       # macro\nSTEPS = 3\n"
+    half, count = accuracy.scaled_plan(text, 0.5)
+    assert count == 2
+    assert half.splitlines()[:2] == ["STEP = 5e-11          # block", "MACRO_STEP = 5e-10       # macro"]
+    assert "STEPS = 3" in half
+    coarse, _ = accuracy.scaled_plan(text, 5.0)
+    assert [line.split()[2] for line in coarse.splitlines()[:2]] == ["5e-10", "5e-09"]
+
+
+def test_own_trtol_lines_are_found_in_both_decks():
+    for name in ("march.sp", "fixed.sp"):
+        deck = (accuracy.ROOT / "benches" / name).read_text()
+        assert accuracy.DECK_TRTOL.findall(deck), name
+    assert not accuracy.DECK_TRTOL.findall("option trtol=3 reltol=2e-3\n* option trtol=3\n")
 
 
 def test_figures_are_read_from_the_bench_line(tmp_path):

@@ -355,6 +355,18 @@ def test_plan_distinct_words_are_expected_after_the_checkerboard():
     assert max(checkerboard) < min(time for time, *_, tag in reads if tag == "unique")
 
 
+def test_march_deck_switches_between_calibration_and_first_input():
+    import re
+    plan = plans.march()
+    stops = [float(t) * 1e-9 for t in
+             re.findall(r"^stop when time = ([0-9.]+)n$", (BENCHES / "march.sp").read_text(), re.M)]
+    assert len(stops) == 2
+    # cal_done rises on the falling edge after edge 8, and the first inputs move 8 ns after it
+    first_inputs = plan.edge(plan.start - 1) + plans.SETTLE
+    assert plan.edge(8) + plans.PERIOD / 2 < stops[0] < first_inputs
+    assert plan.clock_stop < stops[1] < plan.stop - 10e-9
+
+
 def replay(plan, corrupt):
     """Results of a memory whose written words pass through corrupt(address, word)."""
     memory, results = {}, []
