@@ -8,11 +8,11 @@
 * 23,902 accepted points, and 1034 s at ss_cold, where the initial operating
 * point alone took 98 s of gmin stepping. A fifth of the points sat at the
 * cap in the quiet part of each cycle, and one idle cycle came before the
-* first write. With a 1 ns cap, the first write on edge 9 and trtol 3 after
-* the calibration, the run takes 580 to 650 s at tt for 13,748 points and
-* 665 s at ss_cold. Every count is unchanged and every figure lies within
-* 3.5%, the standby current aside (sram32x8 design failures, sections 2.11
-* and 2.12).
+* first write. The first write now takes edge 9, and after the calibration
+* the cap is lifted and trtol is 3. The run takes 648 s at tt for 14,060
+* points and 746 s at ss_cold. Every count is unchanged at four corners and
+* every figure lies within 3.5%, the standby current aside (sram32x8 design
+* failures, sections 2.11 to 2.13).
 
 .include $ROOT/spice/levels/array.spice
 .include $ROOT/spice/levels/bit_slice.spice
@@ -64,7 +64,7 @@ cw7 q7 0 15f
 set num_threads=1
 set filetype=binary
 
-* calibration at the configuration's trtol
+* calibration at the configuration's trtol and the plan's 100 ps step cap
 stop when time = 92n
 stop when time = 865n
 run
@@ -72,9 +72,10 @@ run
 * The search has decided by 92 ns (cal_done rises near 90.3 ns), and the
 * first user inputs move at 93 ns. The reads after it take 180 mV or more
 * of split at the calibrated code, so the truncation tolerance is loosened
-* from there on. ngspice caps trtol at
-* xtrtol (1 by default) on every run or resume of a deck with XSPICE
-* devices, so both are set.
+* and the step cap lifted to a fiftieth of the run from there on. ngspice
+* caps trtol at xtrtol (1 by default) on every run or resume of a deck with
+* XSPICE devices, so both are set.
+set nostepsizelimit
 set xtrtol=3
 option trtol=3
 resume

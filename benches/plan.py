@@ -12,8 +12,8 @@ FIRST_EDGE = 5e-9       # first rising clock edge
 EDGE = 100e-12          # every bench edge, 0 to 100%
 SETTLE = 8e-9           # inputs move this long after a rising edge, in the quiet part of the cycle
 STANDBY = 40e-9         # clock stopped low at the end
-STEP = 100e-12          # step cap of the block-level runs
-MACRO_STEP = 1e-9       # step cap of the march and fixed benches
+STEP = 100e-12          # step cap of every plan but the fixed bench's
+FIXED_STEP = 1e-9       # step cap of the fixed bench
 
 WORDS = 32
 # Distinct words at both mux columns and at each address bit set alone. Every
@@ -188,8 +188,7 @@ def march():
     # Reset is high over edges 0 and 1 and released mid-way through the low
     # phase. cal_done rises on the falling edge after edge 8, so edge 9 takes
     # the first write, beside the code group's last load.
-    return Plan(start=9, ops=ops, reset_release=FIRST_EDGE + PERIOD + 0.75 * PERIOD,
-                step=MACRO_STEP)
+    return Plan(start=9, ops=ops, reset_release=FIRST_EDGE + PERIOD + 0.75 * PERIOD)
 
 
 def fixed():
@@ -197,7 +196,7 @@ def fixed():
     ops = [("w", a, unique_word(a), "unique") for a in range(WORDS)]
     ops += [("r", a, None, "unique") for a in range(WORDS)]
     # no figure reads the stopped clock here
-    return Plan(start=1, ops=ops, standby=1e-9, step=MACRO_STEP)
+    return Plan(start=1, ops=ops, standby=1e-9, step=FIXED_STEP)
 
 
 def short_read():

@@ -127,6 +127,50 @@ cell is said to be extracted.
    below zero, so the search stopped there and the parameter bench failed.
    A missing measure now keeps -100 V, which no node of the column reaches.
 
+2.11 Looser trtol undone on resume
+   The march runs its calibration at trtol 1, stops at 92 ns and resumes
+   with trtol 3 for the reads and writes. With ``option trtol=3`` alone the
+   resumed run printed "Reducing trtol to 1 for xspice 'A' devices" and
+   kept trtol 1, because ngspice caps trtol at ``xtrtol`` (1 by default) at
+   every run or resume of a deck with XSPICE devices. That run still took
+   19,471 points at the 1 ns cap against 23,902 at 100 ps, and 815 CPU
+   seconds at tt against 929. The deck now sets both ``xtrtol`` and
+   ``trtol`` before the resume, which leaves 13,748 points. The fixed bench
+   has no XSPICE device and sets trtol alone.
+
+2.12 Standby current from trapezoidal ringing
+   With the 1 ns step cap the march's standby current at tt read 0.96 uA
+   where the 100 ps cap read 0.011 uA. In the stopped-clock stretch the
+   trapezoidal steps leave the supply current alternating by about 34 uA
+   from point to point (42 uA at the 100 ps cap), and the 10 ns window's
+   integral keeps whatever part of that its ends cut off. Moving the
+   window's start by 1 ns moved the figure between -0.82 and 1.17 uA. The
+   march now switches to gear integration at 865 ns, 5 ns after the last
+   falling clock edge. The current then decays smoothly from 0.60 uA at
+   865 ns to 0.113 uA at 900 ns. With the 1 ns cap the figure read 0.118
+   uA at tt, and moving the window's start by up to 2.5 ns changed it by
+   1.5%. With the cap lifted (section 2.13) gear takes steps of up to 12 ns
+   there, and the figure reads 0.106 uA at tt and 0.048 uA at ss_cold. At
+   the 100 ps cap the plain means of the trapezoidal samples over the last
+   two 5 ns spans were 0.120 and 0.097 uA, near the gear figure, so the old
+   0.011 uA was mostly the residue of the ringing. The stretch row is set
+   at ff_hot, where the figure reads 41.24 uA against 41.28 uA before.
+
+2.13 Calibration at ff_hot moved with the step cap
+   With the 1 ns step cap over the whole run the march at ff_hot failed
+   the code 4 trial that the 100 ps cap passes, and ended on code 2 with
+   two passing trials where the old deck ends on code 3 with one. Code 4
+   is where the search crosses at ff_hot, so its margin read is close to
+   the amplifier's threshold and moves with the steps across the 100 to
+   200 ps that the word line is open. The march now keeps the 100 ps cap
+   until its stop at 92 ns and then sets ngspice's ``nostepsizelimit``,
+   which lifts the cap to a fiftieth of the run (18 ns) when the transient
+   resumes. Up to the falling clock edge at 90 ns the calibration takes the
+   same steps as the old deck (2386 points before 92 ns at tt in both). The
+   march then ends on the old code at ff_hot, tt, ss_cold and sf_hot, and
+   takes 648 CPU seconds at tt for 14,060 points, 746 s at ss_cold and
+   626 s at ff_hot.
+
 3 Read path
 ===========
 

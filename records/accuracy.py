@@ -25,7 +25,9 @@ VARIANTS = [
 ]
 
 # The march after its calibration and the fixed bench loosen trtol in their
-# own control blocks; this variant removes that line and keeps trtol 1.
+# own control blocks, and this variant removes those lines. The march also
+# lifts its step cap after the calibration, so half_step halves its cap only
+# there.
 OWN_TRTOL = {"trtol_1"}
 
 # figures held to 5% of the base run; counts and flags must be equal
@@ -47,7 +49,7 @@ HEAVY_AT_ONCE = 4
 
 LINE = re.compile(r"^(\w+) tt: (.*)$")
 PAIR = re.compile(r"(\w+)=([-+0-9.eE]+)")
-PLAN_STEP = re.compile(r"^((?:MACRO_)?STEP) += ([0-9.e+-]+)", re.M)
+PLAN_STEP = re.compile(r"^((?:FIXED_)?STEP) += ([0-9.e+-]+)", re.M)
 DECK_TRTOL = re.compile(r"^(?:option trtol|set xtrtol)=\d+\n", re.M)
 DECK_STEP = re.compile(r"^\.tran (\d+)p ", re.M)
 
@@ -72,7 +74,7 @@ def prepare(variant, step, options, folder):
     plan = tree / "benches" / "plan.py"
     text, count = scaled_plan(plan.read_text(), step)
     if count != 2:
-        sys.exit(f"{variant}: plan.py no longer sets its step caps in STEP and MACRO_STEP")
+        sys.exit(f"{variant}: plan.py no longer sets its step caps in STEP and FIXED_STEP")
     plan.write_text(text)
 
     if variant in OWN_TRTOL:

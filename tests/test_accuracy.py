@@ -25,10 +25,10 @@ def test_step_patterns_find_every_tran_line():
 
 
 def test_plan_caps_scale_both_ways():
-    text = "STEP = 100e-12          # block\nMACRO_STEP = 1e-9       # macro\nSTEPS = 3\n"
+    text = "STEP = 100e-12          # block\nFIXED_STEP = 1e-9       # macro\nSTEPS = 3\n"
     half, count = accuracy.scaled_plan(text, 0.5)
     assert count == 2
-    assert half.splitlines()[:2] == ["STEP = 5e-11          # block", "MACRO_STEP = 5e-10       # macro"]
+    assert half.splitlines()[:2] == ["STEP = 5e-11          # block", "FIXED_STEP = 5e-10       # macro"]
     assert "STEPS = 3" in half
     coarse, _ = accuracy.scaled_plan(text, 5.0)
     assert [line.split()[2] for line in coarse.splitlines()[:2]] == ["5e-10", "5e-09"]

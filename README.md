@@ -177,8 +177,11 @@ The drawn cells and their own rows are listed below (C11, extracted).
 
 In C11 `make test` took 52.0 minutes on 8 cores (274 CPU minutes), of
 which the sram32x8 sign-off took 48.2 minutes with its three planted faults
-(10 minutes). The march at tt still takes about 17 CPU minutes against its
-run budget of 13, and `.ci/run` misses its 30-minute aim (both listed).
+(10 minutes). The march has since lifted its step cap and loosened trtol
+to 3 after the calibration, and takes 10.8 CPU minutes at tt and 12.4 at
+ss_cold on one core against its run budget of 13. No clean-clone run has
+followed, so `.ci/run` still misses its 30-minute aim as far as measured
+(listed).
 
 Counted from the schematic netlists by `make devices`, the macro holds 2844
 transistors, 2724 in `sram_core` and 120 in the controller's kit output
@@ -222,7 +225,7 @@ and each writes its printed result to `records/`, failures too.
 | `make reset-near-edge` | reset 1.0, 0.5 and 0 ns before a write edge, recalibration, then all 32 words (`records/reset_near_edge.txt`) |
 | `make power-up` | supply ramp of 1 us with no initial conditions, two mismatch samples (`records/power_up.txt`) |
 | `make bit-swap` | the march on a copy with two data bits swapped between controller and core (`records/bit_swap.txt`) |
-| `make bench-accuracy` | march, fixed and column at tt at half the step cap and at reltol 2e-3, beside the base run (`records/accuracy.txt`), or one variant with `ONLY=variant` |
+| `make bench-accuracy` | march, fixed and column at tt at half the step cap, at reltol 2e-3 and with trtol 1 throughout, beside the base run (`records/accuracy.txt`), or one variant with `ONLY=variant` |
 | `make guard-directed` | crossing trimmed onto the margin threshold, then one guard step, at five corners and over 30 samples at tt (`records/guard_directed.txt`) |
 | `make write-path` | word-line rise to cell flip of one column at five corners (`records/write_path.txt`) |
 | `make setup-hold` | setup and hold of an input register against the clock pin at five corners (`records/setup_hold.txt`) |
