@@ -10,7 +10,7 @@
 * cap in the quiet part of each cycle, and one idle cycle came before the
 * first write. The first write now takes edge 9, and after the calibration
 * the cap is lifted and trtol is 3. The run takes 648 s at tt for 14,060
-* points and 746 s at ss_cold. Every count is unchanged at four corners and
+* points and 746 s at ss_cold. Every count is unchanged at five corners and
 * every figure lies within 3.5%, the standby current aside (sram32x8 design
 * failures, sections 2.11 to 2.13).
 

@@ -167,9 +167,9 @@ cell is said to be extracted.
    which lifts the cap to a fiftieth of the run (18 ns) when the transient
    resumes. Up to the falling clock edge at 90 ns the calibration takes the
    same steps as the old deck (2386 points before 92 ns at tt in both). The
-   march then ends on the old code at ff_hot, tt, ss_cold and sf_hot, and
-   takes 648 CPU seconds at tt for 14,060 points, 746 s at ss_cold and
-   626 s at ff_hot.
+   march then ends on the old code at all five corners, and takes 648 CPU
+   seconds at tt for 14,060 points, 746 s at ss_cold, 626 s at ff_hot,
+   600 s at sf_hot and 667 s at fs_cold.
 
 3 Read path
 ===========
