@@ -799,9 +799,9 @@ run ends SIGNOFF OPEN.
    * - march run time (plan, 13 minutes on one core)
      - 10.8 CPU minutes at tt, 12.4 at ss_cold, 10.4 at ff_hot, 10.0 at
        sf_hot and 11.1 at fs_cold, one run on one core, with the step cap
-       lifted and trtol 3
-       after the calibration; 15.5 at tt and 17.2 at ss_cold before (design
-       failures 2.8 and 2.11 to 2.13). No clean-clone run has followed.
+       lifted and trtol 3 after the calibration; 15.5 at tt and 17.2 at
+       ss_cold before (design failures 2.8 and 2.11 to 2.13). No
+       clean-clone run has followed.
    * - copy tracking at fs_cold (plan, step ratio at least 1.95)
      - 1.94 between codes 4 and 5 on the data input (K3); one attempt.
    * - code 7 split sign (record row, at least 0 mV)
