@@ -349,8 +349,7 @@ forced-code sweep, the model's record of calibrated codes, the run with one
 supply per block group and the column waveforms at tt. A second reading, by
 hand calculation only, checked the revised energy budget and replica map.
 The table below gives each finding with the fix now in the design and the
-run that covers it. T3-4, T3-5 and RV3-5 concern the CI time and the
-README and are not yet addressed.
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -421,3 +420,32 @@ README and are not yet addressed.
        margin amplifier and its lags from the column's splits near the
        crossing.
      - ``model_agreement`` and ``model_split`` in CI; ``make model-codes``
+   * - T3-4
+     - The clean-clone run took about an hour on 8 cores against the
+       30-minute aim, half of it in the 90 column samples.
+     - moderate
+     - Each bench was profiled and cut where no figure reads. The column
+       releases reset before the first edge and stops after the read's
+       closing edge, the march lifts its step cap and loosens trtol after
+       the calibration, the fixed bench drops its unread stopped clock,
+       and the offset search moves its word-line edges by alter at a 5 ps
+       cap.
+     - the wall time that ``.ci/run`` prints (CI_RUN); ``make
+       bench-accuracy`` (ACC_RUN)
+   * - T3-5
+     - The README was a log of runs, with superseded figures and
+       per-corner tables ahead of the pins and the commands.
+     - minor
+     - The README is the product's front page with one results table from
+       the last clean-clone run. Run histories and per-corner tables are in
+       the datasheet and ``records/``.
+     - none; read at the next review
+   * - RV3-5
+     - The CI budget did not add up: 65 offset runs, and a planted fault
+       that reran the model's transistor read.
+     - moderate
+     - The model's code and split come from ``model_alone``, which runs the
+       block decks and the model and no transistor read, so the planted
+       margin skew reruns only that bench.
+     - the wall time that ``.ci/run`` prints (CI_RUN); the planted fault
+       ``margin_skew_reversed`` caught by ``model_split``
