@@ -8,6 +8,7 @@ With --model-only it stops after the model: the model's code and split then need
 transistor read."""
 
 import argparse
+import concurrent.futures
 import datetime
 import math
 import os
@@ -29,6 +30,7 @@ CODES = range(8)
 LATCH_RUNS = range(4)
 SMALLEST_SPLIT_MV = 20.0
 SMALLEST_OVERDRIVE_MV = 10.0
+PARALLEL_DECKS = 4
 
 # column splits that fit the lags, mV; below it the split is lost in the
 # edges, above it the bitline no longer falls in a straight line
@@ -44,24 +46,43 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def block_figures():
-    """Every figure of the block decks at this corner."""
-    figures = {}
-    figures.update(decks.run("front_end", ["clock_q_ps", "decode_ps", "lead_ps"]))
-    figures.update(decks.run("replica_sae", [f"{stage}_ps_{code}" for stage in ("trip", "sae", "cut")
-                                             for code in CODES]))
-    figures.update(decks.run("bitline_slope", ["data_slope_mv_per_ps", "data_lag_ps",
-                                               "ref_slope_mv_per_ps", "ref_lag_ps"]))
-    figures.update(decks.run("latch_resolve", [f"{name}_{run}" for name in
-                                               ("split_mv", "resolve_ps", "margin_split_mv")
-                                               for run in LATCH_RUNS],
-                               optional=[f"margin_resolve_ps_{run}" for run in LATCH_RUNS]))
-    figures.update(decks.run("output_driver", ["out_rise_ps", "out_fall_ps"]))
-    figures.update(decks.run("sa_offset", ["margin_mv"], params={"margin": 1},
-                             deck_path=ROOT / "benches" / "sa_offset.sp", tag="margin_offset"))
-    figures.update(decks.run("margin_threshold", ["threshold_mv", "threshold_trim_um"]))
+    """Every figure of the block decks at this corner.
+
+    The decks are independent, so they run four at a time, each ngspice on one
+    thread. The bench is the last of its sign-off to finish and the only one
+    its planted fault reruns, so its own length sets the tail of CI."""
+    jobs = [
+        (decks.run, ("front_end", ["clock_q_ps", "decode_ps", "lead_ps"]), {}),
+        (decks.run, ("replica_sae", [f"{stage}_ps_{code}" for stage in ("trip", "sae", "cut")
+                                     for code in CODES]), {}),
+        (decks.run, ("bitline_slope", ["data_slope_mv_per_ps", "data_lag_ps",
+                                       "ref_slope_mv_per_ps", "ref_lag_ps"]), {}),
+        (decks.run, ("latch_resolve", [f"{name}_{run}" for name in
+                                       ("split_mv", "resolve_ps", "margin_split_mv")
+                                       for run in LATCH_RUNS]),
+         {"optional": [f"margin_resolve_ps_{run}" for run in LATCH_RUNS]}),
+        (decks.run, ("output_driver", ["out_rise_ps", "out_fall_ps"]), {}),
+        (decks.run, ("sa_offset", ["margin_mv"]),
+         {"params": {"margin": 1}, "deck_path": ROOT / "benches" / "sa_offset.sp",
+          "tag": "margin_offset"}),
+        (decks.run, ("margin_threshold", ["threshold_mv", "threshold_trim_um"]), {}),
+    ]
     for code in CODES:
-        split = decks.run("column_codes", ["split_mv", "ref_split_mv"], params={"code": code},
-                          deck_path=ROOT / "benches" / "column_codes.sp", tag=f"column_code_{code}")
+        jobs.append((decks.run, ("column_codes", ["split_mv", "ref_split_mv"]),
+                     {"params": {"code": code}, "deck_path": ROOT / "benches" / "column_codes.sp",
+                      "tag": f"column_code_{code}"}))
+
+    # longest first, so the pool ends together
+    order = sorted(range(len(jobs)), key=lambda k: jobs[k][1][0] not in ("margin_threshold",
+                                                                       "sa_offset"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+        futures = {k: pool.submit(jobs[k][0], *jobs[k][1], **jobs[k][2]) for k in order}
+        results = [futures[k].result() for k in range(len(jobs))]
+
+    figures = {}
+    for result in results[:-len(CODES)]:
+        figures.update(result)
+    for code, split in zip(CODES, results[-len(CODES):]):
         figures[f"column_split_mv_{code}"] = split["split_mv"]
         figures[f"column_ref_split_mv_{code}"] = split["ref_split_mv"]
     return figures
