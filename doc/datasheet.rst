@@ -207,13 +207,13 @@ The timing parameters are listed below.
      - rising clock edges, every corner (C12, extracted cells)
 
 The benches apply every input 8 ns after a rising edge, so they exercise a
-setup of 2 ns and a hold of 8 ns at the pins. The access and write times
-come from the checkerboard march after calibration, and are listed at each
-corner below (C12, extracted cells). The fixed-code bench, which forces the
-replica code instead of calibrating, reads its 32 address-unique words at tt
-in 1.474 ns (C12). At every corner the march calibrates in 7 rising
-edges with a search that sees both outcomes, writes the reference cell and
-reads back all 32 checkerboard words and all 6 address-unique words.
+setup of 2 ns and a hold of 8 ns at the pins. At every corner the march
+calibrates in 7 rising edges with a search that sees both outcomes, writes
+the reference cell and reads back all 32 checkerboard words and all 6
+address-unique words (C12, extracted cells). The fixed-code bench, which
+forces the replica code instead of calibrating, reads its 32 words at tt
+with an access time of 1.474 ns (C12). The access and write times of the
+march are listed at each corner below (C12, extracted cells).
 
 .. list-table::
    :header-rows: 1
@@ -980,8 +980,8 @@ run ends SIGNOFF OPEN.
        design failures 3.3, 3.5, 3.8, 3.16, 3.21 and 3.23.
    * - margin amplifier threshold (plan, 80 to 110 mV)
      - at the amplifier's inputs with nominal devices,
-       48.9 mV at tt to 73.6 mV at ff_hot (C12), after the read mux closed at SAE; 70.1 to
-       124.9 mV before it (C10).
+       48.9 mV at tt to 73.6 mV at ff_hot (C12), after the read mux closed
+       at SAE; 70.1 to 124.9 mV before it (C10).
        In the column's read, which the calibration meets, 63.8 mV at
        ss_cold, 70.4 at fs_cold, 75.6 at tt, 80.3 at sf_hot and 98.3 at
        ff_hot (M2). Thirteen attempts are recorded (design failure 3.6).
