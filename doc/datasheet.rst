@@ -336,7 +336,7 @@ sigma.
      - 146.0
      - 264.6
      -
-     - at least 120, worst of 30
+     - at least 120, worst of 30; typ is the mean at tt
      - extracted cells, C12
    * - bitline fall in the 0.5 ns after SAE, mV
      -
@@ -392,7 +392,8 @@ finds the split at the margin amplifier's own inputs at which it flips. The
 model bench's threshold deck trims the reference cell until the column's own
 read just passes, which gives the reference split that the calibration must
 see on the bitlines. The second is 63.8 mV at ss_cold, 75.6 at tt, 98.3 at
-ff_hot, 80.3 at sf_hot and 70.4 at fs_cold (M2).
+ff_hot, 80.3 at sf_hot and 70.4 at fs_cold (M2). Of the 2844 transistors,
+2724 are in ``sram_core`` and 120 in the controller's kit output buffers.
 
 The calibrated code, read energy and standby current at each corner are
 listed below (C12, extracted cells). The code is read from the core's own
@@ -1259,7 +1260,3 @@ The whole of ``.ci/run`` took 31.8 minutes against the plan's aim of 30
 (section 10). Before the march, column and offset benches were sped up,
 ``make test`` took 52.0 minutes in C11 (274 CPU minutes) and 64.3 minutes
 in C10.
-
-Counted from the schematic netlists by ``make devices``, the macro holds
-2844 transistors, 2724 in ``sram_core`` and 120 in the controller's kit
-output buffers, under the limit of 3000.
