@@ -68,13 +68,22 @@ layout:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build unit
-	@for config in $(CONFIGS); do \
+# The unit tests run beside the sign-off and their log follows it. The
+# first configuration that fails ends the loop, and either failure fails
+# make test.
+test: build
+	@$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	status=0; \
+	for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    signoff run $$config; status=$$?; \
 	    echo "wall time $$config: $$(( $$(date +%s) - start )) s"; \
-	    [ $$status -eq 0 ] || exit $$status; \
-	done
+	    [ $$status -eq 0 ] || break; \
+	done; \
+	wait $$unit; unit_status=$$?; \
+	echo "---- unit tests ----"; cat build/unit.log; \
+	[ $$unit_status -eq 0 ] || { echo "make test: unit tests failed"; exit $$unit_status; }; \
+	exit $$status
 
 # Split against every forced code at tt, nominal devices; recorded, not in CI
 column-codes: build
