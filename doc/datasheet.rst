@@ -473,8 +473,7 @@ at tt from 5.68 pJ in C10 to 4.47 pJ. Each step is recorded in design
 failures 3.3 to 3.26.
 
 The read butterfly of the bitcell at the five corners, with the largest
-square of the smaller lobe, is shown below (V1, schematic, nominal devices).
-The bitcell has not changed since V1.
+square of the smaller lobe, is shown below (V2, schematic, nominal devices).
 
 .. image:: images/snm_butterfly.png
    :width: 90%
@@ -585,8 +584,8 @@ short as its own edges (section 10). At codes 6 and 7 the word line closes
 before either bitline moves, so the split is a few millivolts of either
 sign, and both codes fail the margin read as they must.
 
-The curves below were drawn from K3, before the replica map of 1 to 8 cells
-and SAE after the word-line fall, and have not been redrawn from K5.
+The curves below are drawn from K6, a rerun of the sweep on the current
+tree that gave the figures of K5.
 
 .. image:: images/split_by_code.png
    :width: 95%
@@ -943,8 +942,8 @@ extracted).
      - 266.5 ps at tt (224 to 365 ps over the corners), missed (section 10)
 
 The sense amplifier's latch pair is placed mirrored and common-centroid with
-dummy poly at both ends. The pictures below were drawn before the cells took
-their present sizes and have not been redrawn since.
+dummy poly at both ends. The pictures below are drawn from the present
+layouts.
 
 .. image:: images/sense_amp.png
    :width: 40%
@@ -1132,6 +1131,17 @@ tests and ``signoff run`` on every configuration.
        failed, so model_split gave no value and the fault was not caught
      - 2026-12-25 19:01
      - model
+   * - K6
+     - ``make column-codes`` on commit 632f725, forced codes at five
+       corners, nominal devices; every figure as in K5
+     - 2026-12-25 22:41
+     - extracted cells
+   * - V2
+     - ``make snm-curves`` on commit 08f2316's tree, read butterflies at five
+       corners, nominal devices (the curves stay under build; the plot is
+       committed)
+     - 2026-12-25 22:55
+     - schematic
    * - K5
      - ``make column-codes`` on commit aed9238's tree, forced codes at five
        corners, nominal devices
@@ -1214,8 +1224,8 @@ tests and ``signoff run`` on every configuration.
      - extracted cells
 
 C12 supersedes C11, Y1, O1 and Q1, whose figures are kept in this list only.
-M2 supersedes M1, K5 supersedes K3 except for the curves of section 6.1,
-and E3 supersedes E2. H1, V1, A1, X2, G2, R2 and D1 ran on the read path
+M2 supersedes M1, K6 and K5 supersede K3, V2 supersedes V1, and E3
+supersedes E2. H1, A1, X2, G2, R2 and D1 ran on the read path
 before the read mux closed at SAE, the clock gating, the word-line cut
 through the shared enables, the replica map of 1 to 8 cells and SAE after
 the word-line fall, and are still cited where no newer run measures the
