@@ -172,6 +172,16 @@ cell is said to be extracted.
    within 20 mV of the decision level, and the decision rule was not
    changed.
 
+   The crossing corners (``make corner-crossings``, run X3 on the faster
+   search) show the same at the slow hot crossings. At ss, 125 C, 1.62 V
+   the margin amplifier's output reached only 0.36 V 0.6 ns after SAE in
+   the end read at the top of the trim range, and 0.79 V at fs, 125 C,
+   1.62 V, so the search gave no margin threshold at either. The 2 ps
+   search of X2 had read 97.4 and 94.5 mV there. In the column at ss, 125
+   C the calibration still saw a pass and a fail, with 192 mV of data
+   split. The end check and the 0.6 ns window were not changed, and the
+   crossings stay listed.
+
 2.14 Looser trtol undone on resume
    The march runs its calibration at trtol 1, stops at 92 ns and resumes
    with trtol 3 for the reads and writes. With ``option trtol=3`` alone the
