@@ -1010,31 +1010,30 @@ run ends SIGNOFF OPEN.
        sf_hot and 11.1 at fs_cold, one run on one core beside one other,
        with the step cap lifted and trtol 3 after the calibration; 15.5 at
        tt and 17.2 at ss_cold before (design failures 2.14 to 2.16).
-       In C12 ``make test`` took 31.8 minutes, against the
-       30-minute aim for all of ``.ci/run``, after 52.0 minutes in C11 and
-       64.3 in C10.
+       In C12 ``.ci/run`` took 31.8 minutes, against the
+       30-minute aim, after 52.0 minutes in C11 and 64.3 in C10. The
+       column bench takes 33 to 46 CPU s a sample against about 30 s, and
+       the offset bench about 23 s a run against about 15 s (design
+       failures 2.11 and 2.13).
+   * - bench accuracy (5% and equal counts)
+     - every march and fixed figure holds within 4.4% and every count is
+       equal under half the step cap, reltol 2e-3, no device bypass and
+       trtol 1 (R3). The column at tt reads 197.3 mV of data split at half
+       the step against 211.8 mV (6.8%), and calibrates to code 2 at
+       reltol 2e-3 where the base calibrates to code 3 (design failure
+       2.12).
    * - copy tracking (plan, split ratio at most 2.5)
      - the data split ratio between the last passing and the first failing
        code is 2.13 at tt, 2.34 at ff_hot and 2.01 at sf_hot, but 6.64 at
        ss_cold (95 to 14 mV between 5 and 6 cells) and 3.92 at fs_cold (108
        to 28 mV), because near the threshold the word line's pulse is as
-       short as its own edges (K5). One attempt has been made on this map
+       short as its own edges (K6, as K5). Three maps are recorded
        (design failures 3.19 and 3.20).
    * - code split sign (record row, at least 0 mV)
      - -1.4 to -2.0 mV at code 7 at every corner, and -2.0 mV at code 6 at
        ss_cold and -1.9 mV at fs_cold, where the word line closes before
        either bitline moves; those codes fail the margin read as they must
-       (K5).
-   * - standby current accuracy
-     - at tt the standby figure moved by 33% at half the step, to -0.03 uA
-       at reltol 2e-3 and by 7% without bypass on the earlier deck, where
-       every other figure of the march, fixed and column benches held
-       within 3.1% and every count was equal (R2). The trapezoidal steps
-       left the supply current ringing by about 40 uA from point to point,
-       and the march now takes its stopped clock with gear integration
-       (design failure 2.15), which reads 0.106 uA at tt, 0.048 uA at
-       ss_cold and 41.2 uA at ff_hot (C12). The accuracy record has not
-       been rerun on the new deck.
+       (K6).
    * - margin threshold in the column (plan, 80 to 110 mV)
      - 63.8 mV at ss_cold, 70.4 at fs_cold and 75.6 at tt miss, and 80.3
        at sf_hot and 98.3 at ff_hot meet (M2, block decks with nominal
@@ -1043,10 +1042,9 @@ run ends SIGNOFF OPEN.
        map and SAE after the word-line fall, and has not been rerun.
    * - offset search window
      - a planted 20 mV skew moves the offset result by 19.0 mV with the
-       resized amplifier, outside the 1 mV bound (design failure 2.6). At
-       the slow crossing corners (ss at -40 and 125 C, fs at 125 C, all
-       1.62 V) the window gives no figure, because the trim reaches only
-       +0.5 to +2.5 mV of split there (X2). The trim range, widened so that
+       resized amplifier on the 2 ps search, outside the 1 mV bound (design
+       failure 2.6). The search now decides at every crossing corner (X3).
+       The trim range, widened so that
        every sample's offset at tt falls inside it (11.6 mV sigma
        over 30 samples, C12), now reaches a 600 mV skew (471 mV read).
    * - drawn amplifier input load (plan, within 5%)
@@ -1056,12 +1054,13 @@ run ends SIGNOFF OPEN.
        wiring adds the difference (design failure 4.3).
    * - corner crossings
      - at the crossings of the ranges with nominal devices, the
-       sense-enable delay is 316 ps at ss, -40 C, 1.62 V with low resistors
-       against 250, and the margin threshold 70.6 mV there and 123.5 mV at
-       ff, 125 C, 1.98 V with high resistors, against 80 to 110 (X2). The
-       offset search gives no figure at the three slow-NMOS crossings.
-       Every other block row met. X2 ran before C10 and the read-energy
-       work, and has not been rerun.
+       sense-enable delay is 360.5 ps at ss, -40 C, 1.62 V with low
+       resistors against 250. The margin threshold search gives no figure
+       at ss and fs at 125 C and 1.62 V, where the margin amplifier's end
+       read does not reach the decision level within 0.6 ns of SAE, and
+       lies between 51.3 and 70.7 mV at the other four, against 80 to 110.
+       The offset search decides at every crossing. Every other block row
+       is met, the column with at least 192.2 mV of data split (X3).
    * - model code at fs_cold
      - resolved on the current design: the model keeps code 3 in 980 of
        1000 draws at fs_cold and code 2 in the other 20 (M2), and the march
@@ -1131,6 +1130,17 @@ tests and ``signoff run`` on every configuration.
        failed, so model_split gave no value and the fault was not caught
      - 2026-12-25 19:01
      - model
+   * - R3
+     - ``make bench-accuracy`` on commit 3d37d91, march, fixed and column at
+       tt at half the step cap, at reltol 2e-3, without device bypass and
+       at trtol 1
+     - 2026-12-25 22:38
+     - extracted cells
+   * - X3
+     - ``make corner-crossings`` on commit 08f2316's tree, block benches at
+       the crossings of the ranges
+     - 2026-12-25 22:46
+     - extracted cells and schematic
    * - K6
      - ``make column-codes`` on commit 632f725, forced codes at five
        corners, nominal devices; every figure as in K5
@@ -1224,9 +1234,9 @@ tests and ``signoff run`` on every configuration.
      - extracted cells
 
 C12 supersedes C11, Y1, O1 and Q1, whose figures are kept in this list only.
-M2 supersedes M1, K6 and K5 supersede K3, V2 supersedes V1, and E3
-supersedes E2. H1, A1, X2, G2, R2 and D1 ran on the read path
-before the read mux closed at SAE, the clock gating, the word-line cut
+M2 supersedes M1, K6 and K5 supersede K3, V2 supersedes V1, E3
+supersedes E2, R3 supersedes R2 and X3 supersedes X2. H1, A1, G2 and D1 ran
+on the read path before the read mux closed at SAE, the clock gating, the word-line cut
 through the shared enables, the replica map of 1 to 8 cells and SAE after
 the word-line fall, and are still cited where no newer run measures the
 same figure.
