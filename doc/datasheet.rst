@@ -1005,16 +1005,12 @@ run ends SIGNOFF OPEN.
        cut moved to the enable gates. The seven stages from the trip to SAE
        are set by the word-line cut that SAE must follow (design failures
        3.9 and 3.20).
-   * - march run time (plan, 13 minutes on one core)
-     - 10.8 CPU minutes at tt, 12.4 at ss_cold, 10.4 at ff_hot, 10.0 at
-       sf_hot and 11.1 at fs_cold, one run on one core beside one other,
-       with the step cap lifted and trtol 3 after the calibration; 15.5 at
-       tt and 17.2 at ss_cold before (design failures 2.14 to 2.16).
-       In C12 ``.ci/run`` took 31.8 minutes, against the
-       30-minute aim, after 52.0 minutes in C11 and 64.3 in C10. The
-       column bench takes 33 to 46 CPU s a sample against about 30 s, and
-       the offset bench about 23 s a run against about 15 s (design
-       failures 2.11 and 2.13).
+   * - column and offset run times (plan, 30 s and 15 s a run)
+     - the march (10.0 to 12.4 CPU minutes a corner) and ``.ci/run``
+       (27.2 minutes in C13) now meet their aims, but the column bench
+       takes 33 to 46 CPU s a sample against about 30 s, and the offset
+       bench about 23 s a run against about 15 s (design failures 2.11 and
+       2.13).
    * - bench accuracy (5% and equal counts)
      - every march and fixed figure holds within 4.4% and every count is
        equal under half the step cap, reltol 2e-3, no device bypass and
@@ -1089,6 +1085,14 @@ tests and ``signoff run`` on every configuration.
      - command and tree
      - date (UTC)
      - source
+   * - C13
+     - clean-clone run of commit 863253d, with the unit tests beside the
+       sign-off and the model benches' block decks four at a time; exit 0,
+       the same verdicts and figures as C12, all four planted faults caught;
+       ``.ci/run`` 27.2 minutes (sram32x8 sign-off 1599 s, of which 59 s
+       of planted faults)
+     - 2026-12-25 23:12 to 23:39
+     - extracted cells, schematic, model and logic as each row states
    * - C12
      - clean-clone run of commit 560fffe;
        exit 0, verdicts PASS for precharge and replica_column and OPEN
@@ -1233,7 +1237,8 @@ tests and ``signoff run`` on every configuration.
      - 2026-12-25 02:56
      - extracted cells
 
-C12 supersedes C11, Y1, O1 and Q1, whose figures are kept in this list only.
+C13 repeats every figure of C12, which supersedes C11, Y1, O1 and Q1,
+whose figures are kept in this list only.
 M2 supersedes M1, K6 and K5 supersede K3, V2 supersedes V1, E3
 supersedes E2, R3 supersedes R2 and X3 supersedes X2. H1, A1, G2 and D1 ran
 on the read path before the read mux closed at SAE, the clock gating, the word-line cut

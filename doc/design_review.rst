@@ -430,8 +430,9 @@ run that covers it.
        the calibration, the fixed bench drops its unread stopped clock,
        and the offset search moves its word-line edges by alter at a 5 ps
        cap.
-     - the wall time that ``.ci/run`` prints (CI_RUN); ``make
-       bench-accuracy`` (ACC_RUN)
+     - the wall time that ``.ci/run`` prints, 27.2 minutes in C13; ``make
+       bench-accuracy`` (R3), where the column at tt misses at half
+       the step and at reltol 2e-3 (listed)
    * - T3-5
      - The README was a log of runs, with superseded figures and
        per-corner tables ahead of the pins and the commands.
@@ -447,5 +448,5 @@ run that covers it.
      - The model's code and split come from ``model_alone``, which runs the
        block decks and the model and no transistor read, so the planted
        margin skew reruns only that bench.
-     - the wall time that ``.ci/run`` prints (CI_RUN); the planted fault
+     - the wall time that ``.ci/run`` prints (C13); the planted fault
        ``margin_skew_reversed`` caught by ``model_split``

@@ -226,6 +226,16 @@ cell is said to be extracted.
    seconds at tt for 14,060 points, 746 s at ss_cold, 626 s at ff_hot,
    600 s at sf_hot and 667 s at fs_cold.
 
+2.17 March of make behind a full sign-off
+   ``make`` in a fresh clone, started at the lowest scheduling priority
+   beside the clean-clone run C13, ran the march at tt for 30 minutes
+   without finishing, because the eight sign-off runs held every core.
+   signoff stopped it at the bench's 30-minute limit, so no row had a
+   value and make ended with the error for a march that gave no figures,
+   as it must. Alone or beside the sign-off at normal priority the march
+   takes 10 to 13 minutes. The limit was left at 30 minutes and the check
+   was repeated at normal priority.
+
 3 Read path
 ===========
 

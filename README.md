@@ -38,9 +38,9 @@ transistor benches it runs in Icarus through ngspice's d_cosim.
 
 ## 2 Results
 
-Every row below comes from the clean-clone run C12, `CI=true HOME= bash
-.ci/run` in a fresh clone of commit 560fffe on 2026-12-25, which ended with
-exit 0 after 31.8 minutes on 8 cores. Its sign-off verdicts were PASS for
+Every row below comes from the clean-clone run C13, `CI=true HOME= bash
+.ci/run` in a fresh clone of commit 863253d on 2026-12-25, which ended with
+exit 0 after 27.2 minutes on 8 cores. Its sign-off verdicts were PASS for
 `precharge` and `replica_column` and OPEN for `sae_gen`, `sense_amp` and
 `sram32x8`, whose failed rows are all on `signoff/pending`. The four planted
 faults were caught. In the source column, "extracted" means a bench of the
@@ -72,7 +72,7 @@ samples.
 | logic_route | 0 violations | 0 | | routed controller | met |
 | standby_leakage (stretch) | at most 1 uA | 41.2 uA | ff_hot | extracted | missed, printed only |
 | access_time_typical (stretch) | at most 3.5 ns | 1.479 ns | tt | extracted | met |
-| CI time (aim) | 30 minutes on 8 cores | 31.8 minutes | | `.ci/run` | missed, pending |
+| CI time (aim) | 30 minutes on 8 cores | 27.2 minutes | | `.ci/run` | met |
 | model_split (own) | at least 120 mV | 240.4 mV at code 3 | tt | model | met |
 | bitline_hold (own) | at most 150 mV, every sample | 106.0 mV | ff_hot, 30 samples | extracted | met |
 | calibration_search, column_search (own) | a pass and a fail in every search | 1 | every corner, 90 samples | extracted | met |
