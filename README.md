@@ -53,35 +53,35 @@ The calibrated code is 3 at tt, ff_hot and fs_cold and 2 at ss_cold and
 sf_hot in the march, and varies from 0 to 4 between the column's mismatch
 samples.
 
-| row | limit | worst figure | corner | source | status |
-|-----|-------|--------------|--------|--------|--------|
-| access_time | at most 5.0 ns | 2.213 ns | ss_cold | extracted | met |
-| bitline_split | at least 120 mV, every sample | 146.0 mV | ss_cold, 30 samples | extracted | met |
-| sa_offset_sigma | at most 15 mV | 11.6 mV | tt, 30 samples | extracted | met |
-| read_snm | at least 120 mV, every sample | 236.4 mV | sf_hot, 30 samples | schematic | met |
-| write_time | at most 1.0 ns | 0.209 ns | ss_cold | extracted | met |
-| calibration_cycles | at most 16 | 7 | every corner | extracted | met |
-| checkerboard | 32 words | 32 | every corner | extracted | met |
-| fixed_code | 32 words | 32 | tt | extracted | met |
-| read_energy | at most 4 pJ | 4.47 pJ | tt | extracted | missed, pending |
-| model_agreement | at most 15% | 1.16% | tt | model against extracted | met |
-| logic_bench | 0 failures | 0 | none (Icarus) | logic with the model | met |
-| logic_reset | 0 unknown outputs | 0 | none (Icarus) | logic | met |
-| logic_setup_slack | at least 0 ns | 0.166 ns | slow sky130hd, 5% derate | routed controller | met |
-| logic_hold_slack | at least 0 ns | 0.102 ns | fast sky130hd, 5% derate | routed controller | met |
-| logic_route | 0 violations | 0 | | routed controller | met |
-| standby_leakage (stretch) | at most 1 uA | 41.2 uA | ff_hot | extracted | missed, printed only |
-| access_time_typical (stretch) | at most 3.5 ns | 1.479 ns | tt | extracted | met |
-| CI time (aim) | 30 minutes on 8 cores | 27.2 minutes | | `.ci/run` | met |
-| model_split (own) | at least 120 mV | 240.4 mV at code 3 | tt | model | met |
-| bitline_hold (own) | at most 150 mV, every sample | 106.0 mV | ff_hot, 30 samples | extracted | met |
-| calibration_search, column_search (own) | a pass and a fail in every search | 1 | every corner, 90 samples | extracted | met |
-| margin_threshold (own) | 80 to 110 mV | 48.9 to 73.6 mV | every corner | extracted | missed, pending |
-| margin_sigma (own) | at most 4 mV | 7.09 mV | tt, 30 samples | extracted | missed, pending |
-| sense_enable_delay of `sae_gen` (own) | at most 250 ps | 359.8 ps | ss_cold | extracted | missed, pending |
-| resolve_time of `sense_amp` (own) | at most 100 ps | 266.5 ps | tt | extracted | missed, pending |
-| restore_time of `precharge` (own) | at most 2 ns | 1.656 ns | ss_cold | extracted | met |
-| trip_time of `replica_column` (own) | 30 to 400 ps | 34.6 to 94.1 ps | every corner | extracted | met |
+| row | limit | worst figure | corner | source | status | run |
+|-----|-------|--------------|--------|--------|--------|-----|
+| access_time | at most 5.0 ns | 2.213 ns | ss_cold | extracted | met | C13 |
+| bitline_split | at least 120 mV, every sample | 146.0 mV | ss_cold, 30 samples | extracted | met | C13 |
+| sa_offset_sigma | at most 15 mV | 11.6 mV | tt, 30 samples | extracted | met | C13 |
+| read_snm | at least 120 mV, every sample | 236.4 mV | sf_hot, 30 samples | schematic | met | C13 |
+| write_time | at most 1.0 ns | 0.209 ns | ss_cold | extracted | met | C13 |
+| calibration_cycles | at most 16 | 7 | every corner | extracted | met | C13 |
+| checkerboard | 32 words | 32 | every corner | extracted | met | C13 |
+| fixed_code | 32 words | 32 | tt | extracted | met | C13 |
+| read_energy | at most 4 pJ | 4.47 pJ | tt | extracted | missed, pending | C13 |
+| model_agreement | at most 15% | 1.16% | tt | model against extracted | met | C13 |
+| logic_bench | 0 failures | 0 | none (Icarus) | logic with the model | met | C13 |
+| logic_reset | 0 unknown outputs | 0 | none (Icarus) | logic | met | C13 |
+| logic_setup_slack | at least 0 ns | 0.166 ns | slow sky130hd, 5% derate | routed controller | met | C13 |
+| logic_hold_slack | at least 0 ns | 0.102 ns | fast sky130hd, 5% derate | routed controller | met | C13 |
+| logic_route | 0 violations | 0 | | routed controller | met | C13 |
+| standby_leakage (stretch) | at most 1 uA | 41.2 uA | ff_hot | extracted | missed, printed only | C13 |
+| access_time_typical (stretch) | at most 3.5 ns | 1.479 ns | tt | extracted | met | C13 |
+| CI time (aim) | 30 minutes on 8 cores | 27.2 minutes | | `.ci/run` | met | C13 (C14 on commit 40aa5fb: 28.9 minutes, same figures) |
+| model_split (own) | at least 120 mV | 240.4 mV at code 3 | tt | model | met | C13 |
+| bitline_hold (own) | at most 150 mV, every sample | 106.0 mV | ff_hot, 30 samples | extracted | met | C13 |
+| calibration_search, column_search (own) | a pass and a fail in every search | 1 | every corner, 90 samples | extracted | met | C13 |
+| margin_threshold (own) | 80 to 110 mV | 48.9 to 73.6 mV | every corner | extracted | missed, pending | C13 |
+| margin_sigma (own) | at most 4 mV | 7.09 mV | tt, 30 samples | extracted | missed, pending | C13 |
+| sense_enable_delay of `sae_gen` (own) | at most 250 ps | 359.8 ps | ss_cold | extracted | missed, pending | C13 |
+| resolve_time of `sense_amp` (own) | at most 100 ps | 266.5 ps | tt | extracted | missed, pending | C13 |
+| restore_time of `precharge` (own) | at most 2 ns | 1.656 ns | ss_cold | extracted | met | C13 |
+| trip_time of `replica_column` (own) | 30 to 400 ps | 34.6 to 94.1 ps | every corner | extracted | met | C13 |
 
 The datasheet, `doc/datasheet.rst`, gives every figure by corner with its
 curves, the read energy by block group, the calibrated-code distribution of
