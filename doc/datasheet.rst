@@ -79,7 +79,9 @@ of ``clk``.
      - in
      - 1
      - high restarts calibration; asserted asynchronously and released
-       inside on a falling edge
+       inside on a falling edge. Reset must be held high while the supply
+       ramps, because the controller has no power-on reset. Until the first
+       reset, cal_done and the code are undefined.
    * - dout
      - out
      - 8
@@ -128,18 +130,25 @@ and SAE stay low, so ``dout`` keeps the last word read.
 3.3 Calibration
 ---------------
 
-Reset is asserted asynchronously and released through a two-stage
-synchroniser. ``sram_cal`` then writes the known value 0 into the reference
-cell, runs a 3-step successive approximation on the code from its most
-significant bit, each step a read of the reference cell through the margin
-amplifier, and keeps the earliest code that reads 0. It then steps one code
+Reset must be held high while the supply ramps, because the controller has
+no power-on reset. Until the first reset, ``cal_done`` and the code are
+undefined. Reset is asserted asynchronously and released through a
+two-stage synchroniser on the falling clock edge. ``sram_cal`` then writes
+the known value 0 into the reference cell, runs a 3-step successive
+approximation on the code from its most significant bit, each step a read of
+the reference cell through the margin amplifier, and keeps the earliest code
+that reads 0. It then steps one code
 later for guard, saturating at code 0, and raises ``cal_done``. The margin
 result is cleared in every precharge, so an amplifier that never fires reads
 as a failed trial, and a search in which no trial passes keeps code 0. The
-sequence ends on the seventh rising edge after reset is released. The user's
-pins are ignored until ``cal_done`` rises, and a reset that arrives during a
-write turns the write strobe off at once, so no access mixes user and
-controller bits.
+synchroniser takes two falling edges and the sequence five more, so
+``cal_done`` rises on the seventh falling edge after reset falls. With reset
+released while ``clk`` is low, as in every bench, that is after seven rising
+edges; a release while ``clk`` is high gives one rising edge fewer. The
+user's pins are ignored until ``cal_done`` rises, and the first access is
+taken at the first rising edge at which ``cal_done`` is high. A reset that
+arrives during a write turns the write strobe off at once, so no access
+mixes user and controller bits.
 
 4 Timing
 ========
@@ -204,7 +213,9 @@ The timing parameters are listed below.
      - 7
      - 7
      - 7
-     - rising clock edges, every corner (C12, extracted cells)
+     - rising clock edges before cal_done rises, with reset released while
+       clk is low as in every bench; the count depends on the clock phase
+       of the release (section 3.3); every corner (C12, extracted cells)
 
 The benches apply every input 8 ns after a rising edge, so they exercise a
 setup of 2 ns and a hold of 8 ns at the pins. At every corner the march

@@ -450,3 +450,10 @@ run that covers it.
        margin skew reruns only that bench.
      - the wall time that ``.ci/run`` prints (C13); the planted fault
        ``margin_skew_reversed`` caught by ``model_split``
+   * - T3-6
+     - The documents implied calibration at power-up and 7 rising edges at
+       any release phase.
+     - minor
+     - Reset is held through the ramp; the count holds for a release with
+       ``clk`` low; users wait for ``cal_done``.
+     - none; read at the next review

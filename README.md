@@ -60,7 +60,7 @@ samples.
 | sa_offset_sigma | at most 15 mV | 11.6 mV | tt, 30 samples | extracted | met | C13 |
 | read_snm | at least 120 mV, every sample | 236.4 mV | sf_hot, 30 samples | schematic | met | C13 |
 | write_time | at most 1.0 ns | 0.209 ns | ss_cold | extracted | met | C13 |
-| calibration_cycles | at most 16 | 7 | every corner | extracted | met | C13 |
+| calibration_cycles | at most 16 | 7 rising edges before cal_done rises | every corner, with reset released while clk is low as in every bench; the count depends on the clock phase of the release | extracted | met | C13 |
 | checkerboard | 32 words | 32 | every corner | extracted | met | C13 |
 | fixed_code | 32 words | 32 | tt | extracted | met | C13 |
 | read_energy | at most 4 pJ | 4.47 pJ | tt | extracted | missed, pending | C13 |
@@ -121,9 +121,9 @@ Inputs are sampled at the rising edge of `clk`.
 | addr     | in        | 5     | word address, with addr[0] selecting the column of the 2:1 mux and addr[4:1] the row |
 | din      | in        | 8     | write data |
 | we       | in        | 1     | high writes din to addr, low reads addr |
-| reset    | in        | 1     | high restarts calibration, asserted asynchronously and released inside on a falling edge |
+| reset    | in        | 1     | high restarts calibration, asserted asynchronously and released inside on a falling edge. Reset must be held high while the supply ramps, because the controller has no power-on reset; until the first reset, cal_done and the code are undefined |
 | dout     | out       | 8     | last word read, held through writes and undefined until the first read after cal_done |
-| cal_done | out       | 1     | high once the code is calibrated (earlier accesses are ignored) |
+| cal_done | out       | 1     | high once the code is calibrated; earlier accesses are ignored, and the first access is taken at the first rising edge at which cal_done is high |
 | vdd, vss | supply    |       | 1.62 to 1.98 V, -40 to 125 C |
 
 ## 5 Sources
