@@ -1017,11 +1017,12 @@ run ends SIGNOFF OPEN.
        are set by the word-line cut that SAE must follow (design failures
        3.9 and 3.20).
    * - column and offset run times (plan, 30 s and 15 s a run)
-     - the march (10.0 to 12.4 CPU minutes a corner) and ``.ci/run``
-       (27.2 minutes in C13) now meet their aims, but the column bench
-       takes 33 to 46 CPU s a sample against about 30 s, and the offset
-       bench about 23 s a run against about 15 s (design failures 2.11 and
-       2.13).
+     - the march took 10.0 to 12.4 CPU minutes a corner beside one other
+       run and ``.ci/run`` 27.2 minutes in C13, but 13.1 to 15.9 minutes a
+       march corner and 34.0 minutes in C16 on the same benches, against
+       the 30-minute aim. The column bench takes 33 to 46 CPU s a sample
+       against about 30 s, and the offset bench about 23 s a run against
+       about 15 s (design failures 2.11 and 2.13).
    * - bench accuracy (5% and equal counts)
      - every march and fixed figure holds within 4.4% and every count is
        equal under half the step cap, reltol 2e-3, no device bypass and
@@ -1096,6 +1097,12 @@ tests and ``signoff run`` on every configuration.
      - command and tree
      - date (UTC)
      - source
+   * - C16
+     - clean-clone run of commit cf096a8; exit 0, the same verdicts and
+       figures as C13, all four planted faults caught; ``.ci/run`` 34.0
+       minutes (sram32x8 sign-off 1994 s, of which 85 s of planted faults)
+     - 2026-12-26 07:43 to 08:17
+     - extracted cells, schematic, model and logic as each row states
    * - C13
      - clean-clone run of commit 863253d, with the unit tests beside the
        sign-off and the model benches' block decks four at a time; exit 0,
@@ -1248,8 +1255,8 @@ tests and ``signoff run`` on every configuration.
      - 2026-12-25 02:56
      - extracted cells
 
-C13 repeats every figure of C12, which supersedes C11, Y1, O1 and Q1,
-whose figures are kept in this list only.
+C16 repeats every figure of C13, and C13 every figure of C12, which
+supersedes C11, Y1, O1 and Q1, whose figures are kept in this list only.
 M2 supersedes M1, K6 and K5 supersede K3, V2 supersedes V1, E3
 supersedes E2, R3 supersedes R2 and X3 supersedes X2. H1, A1, G2 and D1 ran
 on the read path before the read mux closed at SAE, the clock gating, the word-line cut
