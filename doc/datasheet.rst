@@ -1019,8 +1019,8 @@ run ends SIGNOFF OPEN.
    * - column and offset run times (plan, 30 s and 15 s a run)
      - the march took 10.0 to 12.4 CPU minutes a corner beside one other
        run and ``.ci/run`` 27.2 minutes in C13, but 13.1 to 15.9 minutes a
-       march corner and 34.0 minutes in C16 on the same benches, against
-       the 30-minute aim. The column bench takes 33 to 46 CPU s a sample
+       march corner and 34.0 minutes in C16, and 15.3 to 20.5 and 40.0 in
+       C17, on the same benches, against the 30-minute aim. The column bench takes 33 to 46 CPU s a sample
        against about 30 s, and the offset bench about 23 s a run against
        about 15 s (design failures 2.11 and 2.13).
    * - bench accuracy (5% and equal counts)
@@ -1097,6 +1097,12 @@ tests and ``signoff run`` on every configuration.
      - command and tree
      - date (UTC)
      - source
+   * - C17
+     - clean-clone run of commit bc669e1; exit 0, the same verdicts and
+       figures as C16, all four planted faults caught; ``.ci/run`` 40.0
+       minutes (sram32x8 sign-off 2342 s, of which 84 s of planted faults)
+     - 2026-12-26 08:24 to 09:04
+     - extracted cells, schematic, model and logic as each row states
    * - C16
      - clean-clone run of commit cf096a8; exit 0, the same verdicts and
        figures as C13, all four planted faults caught; ``.ci/run`` 34.0
@@ -1255,7 +1261,7 @@ tests and ``signoff run`` on every configuration.
      - 2026-12-25 02:56
      - extracted cells
 
-C16 repeats every figure of C13, and C13 every figure of C12, which
+C17 and C16 repeat every figure of C13, and C13 every figure of C12, which
 supersedes C11, Y1, O1 and Q1, whose figures are kept in this list only.
 M2 supersedes M1, K6 and K5 supersede K3, V2 supersedes V1, E3
 supersedes E2, R3 supersedes R2 and X3 supersedes X2. H1, A1, G2 and D1 ran

@@ -237,13 +237,14 @@ cell is said to be extracted.
    was repeated at normal priority.
 
 2.18 Clean-clone run over the aim on another machine
-   The clean-clone run C16 took 34.0 minutes against the 30-minute aim,
-   with the same benches, circuits and figures as C13, which took 27.2.
-   Each bench ran slower in ngspice's elapsed time: the march 13.1 to 15.9
-   minutes a corner (840 s at tt against 648 CPU s timed in section 2.16),
-   a column sample 53.5 to 60.4 s on average. The 27.2 minutes left under 3 minutes of headroom,
-   so a machine about a quarter slower misses the aim. No bench was cut;
-   the miss is listed with its measured time.
+   The clean-clone runs C16 and C17 took 34.0 and 40.0 minutes against the
+   30-minute aim, with the same benches, circuits and figures as C13, which
+   took 27.2. Each bench ran slower in ngspice's elapsed time: the march
+   13.1 to 15.9 minutes a corner in C16 and 15.3 to 20.5 in C17 (840 and
+   972 s at tt against 648 CPU s timed in section 2.16), a column sample
+   53.5 to 60.4 s and 65.1 to 72.6 s on average. The 27.2 minutes left
+   under 3 minutes of headroom, so a machine about a quarter slower misses
+   the aim. No bench was cut; the miss is listed with its measured time.
 
 3 Read path
 ===========

@@ -38,10 +38,10 @@ transistor benches it runs in Icarus through ngspice's d_cosim.
 
 ## 2 Results
 
-Every row below comes from the clean-clone run C16, `CI=true HOME= bash
-.ci/run` in a fresh clone of commit cf096a8 on 2026-12-26, which ended with
-exit 0 after 34.0 minutes on 8 cores and gave the same figures as C13
-(commit 863253d, 27.2 minutes). Its sign-off verdicts were PASS for
+Every row below comes from the clean-clone run C17, `CI=true HOME= bash
+.ci/run` in a fresh clone of commit bc669e1 on 2026-12-26, which ended with
+exit 0 after 40.0 minutes on 8 cores and gave the same figures as C16
+(commit cf096a8, 34.0 minutes) and C13 (commit 863253d, 27.2 minutes). Its sign-off verdicts were PASS for
 `precharge` and `replica_column` and OPEN for `sae_gen`, `sense_amp` and
 `sram32x8`, whose failed rows are all on `signoff/pending`. The four planted
 faults were caught. In the source column, "extracted" means a bench of the
@@ -73,7 +73,7 @@ samples.
 | logic_route | 0 violations | 0 | | routed controller | met | C16 |
 | standby_leakage (stretch) | at most 1 uA | 41.2 uA | ff_hot | extracted | missed, printed only | C16 |
 | access_time_typical (stretch) | at most 3.5 ns | 1.479 ns | tt | extracted | met | C16 |
-| CI time (aim) | 30 minutes on 8 cores | 34.0 minutes | | `.ci/run` | missed, pending | C16 (C13 on the same benches: 27.2 minutes) |
+| CI time (aim) | 30 minutes on 8 cores | 40.0 minutes | | `.ci/run` | missed, pending | C17 (34.0 in C16 and 27.2 in C13 on the same benches) |
 | model_split (own) | at least 120 mV | 240.4 mV at code 3 | tt | model | met | C16 |
 | bitline_hold (own) | at most 150 mV, every sample | 106.0 mV | ff_hot, 30 samples | extracted | met | C16 |
 | calibration_search, column_search (own) | a pass and a fail in every search | 1 | every corner, 90 samples | extracted | met | C16 |
