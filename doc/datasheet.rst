@@ -1017,12 +1017,11 @@ run ends SIGNOFF OPEN.
        are set by the word-line cut that SAE must follow (design failures
        3.9 and 3.20).
    * - column and offset run times (plan, 30 s and 15 s a run)
-     - the march took 10.0 to 12.4 CPU minutes a corner beside one other
-       run and ``.ci/run`` 27.2 minutes in C13, but 13.1 to 15.9 minutes a
-       march corner and 34.0 minutes in C16, and 15.3 to 20.5 and 40.0 in
-       C17, on the same benches, against the 30-minute aim. The column bench takes 33 to 46 CPU s a sample
-       against about 30 s, and the offset bench about 23 s a run against
-       about 15 s (design failures 2.11 and 2.13).
+     - ``.ci/run`` took 27.2 minutes in C13, but 34.0 in C16 and 40.0 in
+       C17 on the same benches on a slower machine, against the 30-minute
+       aim (design failure 2.18). The column bench takes 33 to 46 CPU s a
+       sample against about 30 s, and the offset bench about 23 s a run
+       against about 15 s (design failures 2.11 and 2.13).
    * - bench accuracy (5% and equal counts)
      - every march and fixed figure holds within 4.4% and every count is
        equal under half the step cap, reltol 2e-3, no device bypass and
