@@ -1017,9 +1017,9 @@ run ends SIGNOFF OPEN.
        are set by the word-line cut that SAE must follow (design failures
        3.9 and 3.20).
    * - column and offset run times (plan, 30 s and 15 s a run)
-     - ``.ci/run`` took 27.2 minutes in C13, but 34.0 in C16 and 40.0 in
-       C17 on the same benches on a slower machine, against the 30-minute
-       aim (design failure 2.18). The column bench takes 33 to 46 CPU s a
+     - ``.ci/run`` took 27.2 minutes in C13, but 34.0, 40.0 and 50.0 in
+       C16, C17 and C18 on the same benches on a slower machine, against
+       the 30-minute aim (design failure 2.18). The column bench takes 33 to 46 CPU s a
        sample against about 30 s, and the offset bench about 23 s a run
        against about 15 s (design failures 2.11 and 2.13).
    * - bench accuracy (5% and equal counts)
@@ -1096,6 +1096,12 @@ tests and ``signoff run`` on every configuration.
      - command and tree
      - date (UTC)
      - source
+   * - C18
+     - clean-clone run of commit afb221e; exit 0, the same verdicts and
+       figures as C17, all four planted faults caught; ``.ci/run`` 50.0
+       minutes (sram32x8 sign-off 2957 s, of which 121 s of planted faults)
+     - 2026-12-26 09:07 to 09:57
+     - extracted cells, schematic, model and logic as each row states
    * - C17
      - clean-clone run of commit bc669e1; exit 0, the same verdicts and
        figures as C16, all four planted faults caught; ``.ci/run`` 40.0
@@ -1260,7 +1266,7 @@ tests and ``signoff run`` on every configuration.
      - 2026-12-25 02:56
      - extracted cells
 
-C17 and C16 repeat every figure of C13, and C13 every figure of C12, which
+C18, C17 and C16 repeat every figure of C13, and C13 every figure of C12, which
 supersedes C11, Y1, O1 and Q1, whose figures are kept in this list only.
 M2 supersedes M1, K6 and K5 supersede K3, V2 supersedes V1, E3
 supersedes E2, R3 supersedes R2 and X3 supersedes X2. H1, A1, G2 and D1 ran

@@ -431,7 +431,7 @@ run that covers it.
        and the offset search moves its word-line edges by alter at a 5 ps
        cap.
      - the wall time that ``.ci/run`` prints, 27.2 minutes in C13 and
-       34.0 and 40.0 in C16 and C17 on a slower machine (listed); ``make
+       34.0, 40.0 and 50.0 in C16 to C18 on a slower machine (listed); ``make
        bench-accuracy`` (R3), where the column at tt misses at half
        the step and at reltol 2e-3 (listed)
    * - T3-5

@@ -237,14 +237,17 @@ cell is said to be extracted.
    was repeated at normal priority.
 
 2.18 Clean-clone run over the aim on another machine
-   The clean-clone runs C16 and C17 took 34.0 and 40.0 minutes against the
-   30-minute aim, with the same benches, circuits and figures as C13, which
-   took 27.2. Each bench ran slower in ngspice's elapsed time: the march
-   13.1 to 15.9 minutes a corner in C16 and 15.3 to 20.5 in C17 (840 and
-   972 s at tt against 648 CPU s timed in section 2.16), a column sample
-   53.5 to 60.4 s and 65.1 to 72.6 s on average. The 27.2 minutes left
-   under 3 minutes of headroom, so a machine about a quarter slower misses
-   the aim. No bench was cut; the miss is listed with its measured time.
+   The clean-clone runs C16, C17 and C18 took 34.0, 40.0 and 50.0 minutes
+   against the 30-minute aim, with the same benches, circuits and figures
+   as C13, which took 27.2. Each bench ran slower in ngspice's elapsed
+   time: the march 13.1 to 15.9 minutes a corner in C16, 15.3 to 20.5 in
+   C17 and 16.8 to 22.2 in C18 (840, 972 and 1056 s at tt against 648 CPU s
+   timed in section 2.16), a column sample 53.5 to 60.4, 65.1 to 72.6 and
+   75.0 to 91.0 s on average. The machine is a virtual one whose speed
+   changed from run to run with nothing else of the project running. The
+   27.2 minutes left under 3 minutes of headroom, and the march at ss_cold
+   now takes 22.2 of its 30-minute limit. No bench was cut; the miss is
+   listed with its measured time.
 
 3 Read path
 ===========

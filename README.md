@@ -38,10 +38,11 @@ transistor benches it runs in Icarus through ngspice's d_cosim.
 
 ## 2 Results
 
-Every row below comes from the clean-clone run C17, `CI=true HOME= bash
-.ci/run` in a fresh clone of commit bc669e1 on 2026-12-26, which ended with
-exit 0 after 40.0 minutes on 8 cores and gave the same figures as C16
-(commit cf096a8, 34.0 minutes) and C13 (commit 863253d, 27.2 minutes). Its sign-off verdicts were PASS for
+Every row below comes from the clean-clone run C18, `CI=true HOME= bash
+.ci/run` in a fresh clone of commit afb221e on 2026-12-26, which ended with
+exit 0 after 50.0 minutes on 8 cores and gave the same figures as C17
+(40.0 minutes), C16 (34.0 minutes) and C13 (commit 863253d, 27.2
+minutes). Its sign-off verdicts were PASS for
 `precharge` and `replica_column` and OPEN for `sae_gen`, `sense_amp` and
 `sram32x8`, whose failed rows are all on `signoff/pending`. The four planted
 faults were caught. In the source column, "extracted" means a bench of the
@@ -56,33 +57,33 @@ samples.
 
 | row | limit | worst figure | corner | source | status | run |
 |-----|-------|--------------|--------|--------|--------|-----|
-| access_time | at most 5.0 ns | 2.213 ns | ss_cold | extracted | met | C16 |
-| bitline_split | at least 120 mV, every sample | 146.0 mV | ss_cold, 30 samples | extracted | met | C16 |
-| sa_offset_sigma | at most 15 mV | 11.6 mV | tt, 30 samples | extracted | met | C16 |
-| read_snm | at least 120 mV, every sample | 236.4 mV | sf_hot, 30 samples | schematic | met | C16 |
-| write_time | at most 1.0 ns | 0.209 ns | ss_cold | extracted | met | C16 |
-| calibration_cycles | at most 16 | 7 rising edges before cal_done rises | every corner, with reset released while clk is low as in every bench; the count depends on the clock phase of the release | extracted | met | C16 |
-| checkerboard | 32 words | 32 | every corner | extracted | met | C16 |
-| fixed_code | 32 words | 32 | tt | extracted | met | C16 |
-| read_energy | at most 4 pJ | 4.47 pJ | tt | extracted | missed, pending | C16 |
-| model_agreement | at most 15% | 1.16% | tt | model against extracted | met | C16 |
-| logic_bench | 0 failures | 0 | none (Icarus) | logic with the model | met | C16 |
-| logic_reset | 0 unknown outputs | 0 | none (Icarus) | logic | met | C16 |
-| logic_setup_slack | at least 0 ns | 0.166 ns | slow sky130hd, 5% derate | routed controller | met | C16 |
-| logic_hold_slack | at least 0 ns | 0.102 ns | fast sky130hd, 5% derate | routed controller | met | C16 |
-| logic_route | 0 violations | 0 | | routed controller | met | C16 |
-| standby_leakage (stretch) | at most 1 uA | 41.2 uA | ff_hot | extracted | missed, printed only | C16 |
-| access_time_typical (stretch) | at most 3.5 ns | 1.479 ns | tt | extracted | met | C16 |
-| CI time (aim) | 30 minutes on 8 cores | 40.0 minutes | | `.ci/run` | missed, pending | C17 (34.0 in C16 and 27.2 in C13 on the same benches) |
-| model_split (own) | at least 120 mV | 240.4 mV at code 3 | tt | model | met | C16 |
-| bitline_hold (own) | at most 150 mV, every sample | 106.0 mV | ff_hot, 30 samples | extracted | met | C16 |
-| calibration_search, column_search (own) | a pass and a fail in every search | 1 | every corner, 90 samples | extracted | met | C16 |
-| margin_threshold (own) | 80 to 110 mV | 48.9 to 73.6 mV | every corner | extracted | missed, pending | C16 |
-| margin_sigma (own) | at most 4 mV | 7.09 mV | tt, 30 samples | extracted | missed, pending | C16 |
-| sense_enable_delay of `sae_gen` (own) | at most 250 ps | 359.8 ps | ss_cold | extracted | missed, pending | C16 |
-| resolve_time of `sense_amp` (own) | at most 100 ps | 266.5 ps | tt | extracted | missed, pending | C16 |
-| restore_time of `precharge` (own) | at most 2 ns | 1.656 ns | ss_cold | extracted | met | C16 |
-| trip_time of `replica_column` (own) | 30 to 400 ps | 34.6 to 94.1 ps | every corner | extracted | met | C16 |
+| access_time | at most 5.0 ns | 2.213 ns | ss_cold | extracted | met | C18 |
+| bitline_split | at least 120 mV, every sample | 146.0 mV | ss_cold, 30 samples | extracted | met | C18 |
+| sa_offset_sigma | at most 15 mV | 11.6 mV | tt, 30 samples | extracted | met | C18 |
+| read_snm | at least 120 mV, every sample | 236.4 mV | sf_hot, 30 samples | schematic | met | C18 |
+| write_time | at most 1.0 ns | 0.209 ns | ss_cold | extracted | met | C18 |
+| calibration_cycles | at most 16 | 7 rising edges before cal_done rises | every corner, with reset released while clk is low as in every bench; the count depends on the clock phase of the release | extracted | met | C18 |
+| checkerboard | 32 words | 32 | every corner | extracted | met | C18 |
+| fixed_code | 32 words | 32 | tt | extracted | met | C18 |
+| read_energy | at most 4 pJ | 4.47 pJ | tt | extracted | missed, pending | C18 |
+| model_agreement | at most 15% | 1.16% | tt | model against extracted | met | C18 |
+| logic_bench | 0 failures | 0 | none (Icarus) | logic with the model | met | C18 |
+| logic_reset | 0 unknown outputs | 0 | none (Icarus) | logic | met | C18 |
+| logic_setup_slack | at least 0 ns | 0.166 ns | slow sky130hd, 5% derate | routed controller | met | C18 |
+| logic_hold_slack | at least 0 ns | 0.102 ns | fast sky130hd, 5% derate | routed controller | met | C18 |
+| logic_route | 0 violations | 0 | | routed controller | met | C18 |
+| standby_leakage (stretch) | at most 1 uA | 41.2 uA | ff_hot | extracted | missed, printed only | C18 |
+| access_time_typical (stretch) | at most 3.5 ns | 1.479 ns | tt | extracted | met | C18 |
+| CI time (aim) | 30 minutes on 8 cores | 50.0 minutes | | `.ci/run` | missed, pending | C18 (40.0 in C17, 34.0 in C16 and 27.2 in C13 on the same benches) |
+| model_split (own) | at least 120 mV | 240.4 mV at code 3 | tt | model | met | C18 |
+| bitline_hold (own) | at most 150 mV, every sample | 106.0 mV | ff_hot, 30 samples | extracted | met | C18 |
+| calibration_search, column_search (own) | a pass and a fail in every search | 1 | every corner, 90 samples | extracted | met | C18 |
+| margin_threshold (own) | 80 to 110 mV | 48.9 to 73.6 mV | every corner | extracted | missed, pending | C18 |
+| margin_sigma (own) | at most 4 mV | 7.09 mV | tt, 30 samples | extracted | missed, pending | C18 |
+| sense_enable_delay of `sae_gen` (own) | at most 250 ps | 359.8 ps | ss_cold | extracted | missed, pending | C18 |
+| resolve_time of `sense_amp` (own) | at most 100 ps | 266.5 ps | tt | extracted | missed, pending | C18 |
+| restore_time of `precharge` (own) | at most 2 ns | 1.656 ns | ss_cold | extracted | met | C18 |
+| trip_time of `replica_column` (own) | 30 to 400 ps | 34.6 to 94.1 ps | every corner | extracted | met | C18 |
 
 The datasheet, `doc/datasheet.rst`, gives every figure by corner with its
 curves, the read energy by block group, the calibrated-code distribution of
